@@ -1,0 +1,312 @@
+"""Harvester bench support"""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+FREQUENCY = 915e6
+PERIOD = 1 / FREQUENCY
+STORE = 100e-12
+ANTENNA_OHMS = 73.0
+PARENTS = ["top/rectifier.spice", "top/limiter.spice", "top/hilwatt.spice"]
+KIT_DEVICE = re.compile(r"sky130_fd_pr__\w+", re.I)
+
+
+class BenchError(Exception):
+    pass
+
+
+def available_watts(prf_dbm):
+    return 1e-3 * 10 ** (prf_dbm / 10)
+
+
+# Netlist reading
+
+def logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";")[0].split(" $ ")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+"):
+            if not lines:
+                raise BenchError(f"continuation with nothing to continue: {raw!r}")
+            lines[-1] += " " + line.lstrip()[1:]
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def read_subcircuits(text):
+    """{name: (ports, [(instance, nodes, subcircuit)])} of every .subckt in the text, in lower case."""
+    found, current = {}, None
+    for line in logical_lines(text):
+        words = line.lower().split()
+        if words[0] == ".subckt":
+            ports = [word for word in words[2:] if "=" not in word and word != "params:"]
+            current = found[words[1]] = (ports, [])
+        elif words[0] == ".ends":
+            current = None
+        elif current is not None and words[0][0] == "x":
+            positional = [word for word in words[1:] if "=" not in word]
+            if len(positional) < 2:
+                raise BenchError(f"instance with no nodes: {line!r}")
+            current[1].append((words[0], positional[:-1], positional[-1]))
+    return found
+
+
+def outer_nets(inner, mapping, prefix):
+    """ngspice's names of an instance's nets: ports mapped outward, ground as 0, the rest under the prefix."""
+    return ["0" if net in ("0", "gnd") else mapping.get(net, f"{prefix}.{net}") for net in inner]
+
+
+def kit_devices(subcircuits, top, nodes, prefix):
+    """[(path, [terminal node names], model)] of every kit device below an instance of top.
+
+    nodes are the instance's outer node names, prefix its path (xdut); inner nets become prefix.net,
+    as ngspice names them."""
+    if top not in subcircuits:
+        raise BenchError(f"no subcircuit {top}")
+    ports, instances = subcircuits[top]
+    if len(ports) != len(nodes):
+        raise BenchError(f"{prefix} has {len(nodes)} nodes for the {len(ports)} ports of {top}")
+    mapping = dict(zip(ports, nodes))
+    found = []
+    for instance, inner, model in instances:
+        terminals = outer_nets(inner, mapping, prefix)
+        if KIT_DEVICE.fullmatch(model):
+            found.append((f"{prefix}.{instance}", terminals, model))
+        else:
+            found += kit_devices(subcircuits, model, terminals, f"{prefix}.{instance}")
+    return found
+
+
+def nets(subcircuits, top, nodes, prefix):
+    """Every net below an instance of top, in ngspice's names, kit devices' inner nodes aside."""
+    found = {node for node in nodes if node != "0"}
+    ports, instances = subcircuits[top]
+    mapping = dict(zip(ports, nodes))
+    for instance, inner, model in instances:
+        outer = outer_nets(inner, mapping, prefix)
+        found |= {node for node in outer if node != "0"}
+        if not KIT_DEVICE.fullmatch(model):
+            found |= nets(subcircuits, model, outer, f"{prefix}.{instance}")
+    return found
+
+
+# Simulation
+
+def read_raw(path):
+    """{vector name: array} of an ngspice binary raw file with real data."""
+    data = Path(path).read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise BenchError(f"{path} is no binary raw file")
+    header = data[:marker].decode(errors="replace").splitlines()
+    fields = dict(line.split(":", 1) for line in header if ":" in line and not line.startswith("\t"))
+    if "complex" in fields.get("Flags", ""):
+        raise BenchError(f"{path} holds complex data")
+    count = int(fields["No. Variables"])
+    start = header.index("Variables:") + 1
+    names = [line.split("\t")[2] for line in header[start:start + count]]
+    values = np.frombuffer(data[marker + 8:], dtype="<f8")
+    points = len(values) // count
+    if points < 2:
+        raise BenchError(f"{path} holds {points} points")
+    table = values[: points * count].reshape(points, count)
+    return {name.lower(): table[:, column] for column, name in enumerate(names)}
+
+
+DIODE_MODELS = {
+    "sky130_fd_pr__model__parasitic__diode_pw2dn": "diodeint",
+    "sky130_fd_pr__model__parasitic__diode_ps2dn": "sky130_fd_pr__model__parasitic__diode_ps2dn_diode",
+}
+
+
+def diode_fixes(devices):
+    """altermod lines that take the deep n-well diodes' series resistance out.
+
+    The kit gives these diodes rs = 900e-12, which ngspice scales by the area to about 1e-11 ohm,
+    and the huge conductance leaves microamp rounding errors on the stage rails."""
+    return [f"altermod {path}:{DIODE_MODELS[model]} rs=0" for path, _, model in devices if model in DIODE_MODELS]
+
+
+def run_spice(netlist, folder, name, analysis, alters=(), minutes=40, write=True):
+    """Run a netlist in batch mode with one analysis and return the raw file's vectors (or None) and the log."""
+    folder = Path(folder)
+    path, raw, log = folder / f"{name}.sp", folder / f"{name}.raw", folder / f"{name}.log"
+    control = [".control", "set filetype=binary", *alters, analysis, *([f"write {raw.name}"] if write else []), ".endc", ".end", ""]
+    path.write_text(netlist + "\n" + "\n".join(control))
+    raw.unlink(missing_ok=True)
+    with open(log, "w") as stream:
+        try:
+            done = subprocess.run(["ngspice", "-b", str(path)], stdout=stream, stderr=subprocess.STDOUT,
+                                  cwd=folder, timeout=minutes * 60)
+        except subprocess.TimeoutExpired:
+            raise BenchError(f"ngspice had not finished {path} after {minutes} minutes") from None
+    text = log.read_text(errors="replace")
+    bad = [line for line in text.splitlines()
+           if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|Unable to open|no such", line)]
+    if done.returncode or bad or (write and not raw.exists()):
+        raise BenchError(f"ngspice failed on {path}: {(bad or ['exit code %d' % done.returncode])[0]}")
+    return (read_raw(raw) if write else None), text
+
+
+def bench_header():
+    """The signoff header and the cells under test, then the parent blocks."""
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's header and the cells")
+    parents = [ROOT / path for path in PARENTS]
+    lines = [f'.include "{header}"', f'.include "{netlist}"', *(f'.include "{path}"' for path in parents)]
+    text = "\n".join(Path(path).read_text() for path in [netlist, *parents])
+    return "\n".join(lines), read_subcircuits(text)
+
+
+def parameter(name):
+    value = os.environ.get(f"SIGNOFF_{name.upper()}")
+    if value is None:
+        raise BenchError(f"SIGNOFF_{name.upper()} is not set")
+    return float(value)
+
+
+def macro_deck(title, header, initial, saves, stop, rf_on=1, rf_delay=0.0, uic=False, points_per_cycle=40, hold=None):
+    """The macro behind the antenna and match, with VREF through 10 kohm, the kit inverter on PG, the store
+    and the loads, and its transient. A hold voltage keeps the store there through the source VHOLD.
+    Returns (netlist, analysis)."""
+    step = PERIOD / points_per_cycle
+    netlist = "\n".join([
+        f"* {title}",
+        header,
+        f'.include "{ROOT / "benches" / "match.spice"}"',
+        f".param rf_on={rf_on} rf_delay={rf_delay:.6g}",
+        "XANT RFP RFN 0 antenna_match",
+        "XDUT RFP RFN VOUT PG VREF_IN 0 hilwatt",
+        "VREF VREF_SRC 0 {vref}",
+        "RREF VREF_SRC VREF_IN 10k",
+        "XPGLOAD PG 0 0 VOUT VOUT PG_B sky130_fd_sc_hd__inv_1",
+        "CSTORE VOUT 0 100p",
+        "RLOAD VOUT 0 {rload}",
+        "ILOAD VOUT 0 {iload}",
+        *([f"VHOLD VOUT 0 {hold:.9f}"] if hold is not None else []),
+        *([".ic " + " ".join(f"v({node})={volts:.6f}" for node, volts in initial.items())] if initial else []),
+        *saves,
+    ])
+    return netlist, f"tran {step:.4g} {stop:.6g} 0 {step:.4g}" + (" uic" if uic else "")
+
+
+def stage_levels(vout, resolved):
+    """Initial node voltages of the chain at a store voltage: rails at thirds, and each stage's A and B
+    either at its midpoint (RF about to run) or resolved, A at the high rail and B at the low one."""
+    levels = {"vout": vout, "xdut.xrect.v1": vout / 3, "xdut.xrect.v2": 2 * vout / 3}
+    for stage in range(3):
+        low, high = vout * stage / 3, vout * (stage + 1) / 3
+        levels[f"xdut.xrect.x{stage + 1}.a"] = high if resolved else (low + high) / 2
+        levels[f"xdut.xrect.x{stage + 1}.b"] = low if resolved else (low + high) / 2
+    return levels
+
+
+MACRO_PINS = ["rfp", "rfn", "vout", "pg", "vref_in", "0"]
+
+
+# Measurements
+
+def window(time, wave, start, stop):
+    """Samples of a wave between start and stop, with both ends interpolated."""
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise BenchError(f"window {start:g} to {stop:g} s is outside the run ({time[0]:g} to {time[-1]:g} s)")
+    inside = (time > start) & (time < stop)
+    times = np.concatenate(([start], time[inside], [stop]))
+    return times, np.interp(times, time, wave)
+
+
+def average(time, wave, start, stop):
+    times, values = window(time, wave, start, stop)
+    return float(np.trapezoid(values, times) / (stop - start))
+
+
+def delivered_watts(time, vout, start, stop, rload, iload, store=STORE):
+    """Mean power into the load plus the store's energy change, over the window."""
+    times, volts = window(time, vout, start, stop)
+    load = np.trapezoid(volts * volts / rload + volts * iload, times)
+    stored = 0.5 * store * (volts[-1] ** 2 - volts[0] ** 2)
+    return float((load + stored) / (stop - start))
+
+
+def check_start(waves, top_volts, margin=0.3):
+    """Fail on an operating point with any saved node outside the range of the store and the reference.
+
+    The kit's res_xhigh_po can land a divider's operating point hundreds of volts away."""
+    stray = {name: float(values[0]) for name, values in waves.items()
+             if name.startswith("v(") and not -margin <= values[0] <= top_volts + margin}
+    if stray:
+        name, volts = max(stray.items(), key=lambda item: abs(item[1]))
+        raise BenchError(f"false operating point: {name} starts at {volts:.3g} V with the store at {top_volts:.3g} V")
+
+
+def vpair_max(devices, waves, start, stop):
+    """Largest voltage between any two terminals of any device within the window, and that device."""
+    worst, where = -1.0, None
+    for path, terminals, _ in devices:
+        levels = []
+        for node in terminals:
+            if node == "0":
+                continue
+            name = f"v({node})"
+            if name not in waves:
+                raise BenchError(f"no vector {name} for {path}")
+            levels.append(window(waves["time"], waves[name], start, stop)[1])
+        if "0" in terminals:
+            levels.append(np.zeros_like(levels[0]) if levels else np.zeros(2))
+        if len(levels) < 2:
+            continue
+        stack = np.vstack(levels)
+        spread = float((stack.max(axis=0) - stack.min(axis=0)).max())
+        if spread > worst:
+            worst, where = spread, path
+    if where is None:
+        raise BenchError("no device with two terminals was found")
+    return worst, where
+
+
+def save_lines(devices, extra=()):
+    nodes = sorted({node for _, terminals, _ in devices for node in terminals if node != "0"} | set(extra))
+    return [".save " + " ".join(f"v({node})" for node in nodes[start:start + 8]) for start in range(0, len(nodes), 8)]
+
+
+# Search
+
+def crossing(volts, surplus):
+    """Interval of a sampled, falling surplus that holds its sign change, or None."""
+    for index in range(len(volts) - 1):
+        if surplus[index] >= 0 >= surplus[index + 1]:
+            return volts[index], volts[index + 1]
+    return None
+
+
+def zoom(surplus_at, low, high, points=21, rounds=7):
+    """Store voltage where a falling surplus crosses zero, by sampling ever narrower intervals.
+
+    surplus_at takes a list of voltages and returns the surplus at each. Returns None where the
+    first interval holds no crossing."""
+    for _ in range(rounds):
+        volts = [low + (high - low) * index / (points - 1) for index in range(points)]
+        found = crossing(volts, surplus_at(volts))
+        if found is None:
+            return None
+        low, high = found
+    return (low + high) / 2
+
+
+def supply_line(readings, volts):
+    """Rectifier current at each voltage, constant from one reading or on the line through two."""
+    if not 1 <= len(readings) <= 2:
+        raise BenchError(f"the rectifier's current needs one or two readings, not {len(readings)}")
+    if len(readings) == 1 or readings[0][0] == readings[1][0]:
+        return [readings[0][1] for _ in volts]
+    (v0, i0), (v1, i1) = readings
+    return [i0 + (i1 - i0) * (volt - v0) / (v1 - v0) for volt in volts]

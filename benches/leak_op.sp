@@ -1,0 +1,23 @@
+Reverse leakage from a plain operating point
+
+.include leak_circuit.spice
+
+.control
+
+* remove the deep n-well diodes' series resistance, which leaves microamp rounding errors
+altermod xrect.x1.xdpw:diodeint rs=0
+altermod xrect.x2.xdpw:diodeint rs=0
+altermod xrect.x3.xdpw:diodeint rs=0
+altermod xrect.x1.xdsub:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
+altermod xrect.x2.xdsub:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
+altermod xrect.x3.xdsub:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
+
+* take the plain operating point, where every stage sits metastable
+op
+let split = abs(v(xrect.x1.a) - v(xrect.x1.b))
+let ileak_op_na = (i(vchain) + i(vshunt) + i(vclamp)) * 1e9
+echo "stage 1 split $&split V"
+print ileak_op_na
+.endc
+
+.end

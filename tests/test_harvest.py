@@ -1,0 +1,190 @@
+"""Harvester bench measurements"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import harvest  # noqa: E402
+
+NETLIST = """
+.subckt pair A B VSS
+XM1 A B VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15
+XC1 B
++ A sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+CWIRE_A A VSS 1f
+.ends pair
+.subckt top IN OUT VSS
+X1 IN MID VSS pair
+X2 MID OUT VSS pair
+.ends top
+"""
+
+
+def test_available_power():
+    assert harvest.available_watts(-10) == pytest.approx(1e-4)
+    assert harvest.available_watts(0) == pytest.approx(1e-3)
+
+
+def test_devices_are_flattened_with_ngspice_names():
+    devices = harvest.kit_devices(harvest.read_subcircuits(NETLIST), "top", ["in", "out", "0"], "xdut")
+    assert devices == [
+        ("xdut.x1.xm1", ["in", "xdut.mid", "0", "0"], "sky130_fd_pr__nfet_01v8"),
+        ("xdut.x1.xc1", ["xdut.mid", "in"], "sky130_fd_pr__cap_mim_m3_1"),
+        ("xdut.x2.xm1", ["xdut.mid", "out", "0", "0"], "sky130_fd_pr__nfet_01v8"),
+        ("xdut.x2.xc1", ["out", "xdut.mid"], "sky130_fd_pr__cap_mim_m3_1"),
+    ]
+
+
+@pytest.mark.parametrize("text, message", [
+    (".subckt top A B\nX1 A B\n.ends", "no subcircuit b"),
+    (".subckt top A B\nX1 A pair\n.ends\n.subckt pair A B\n.ends", "1 nodes for the 2 ports"),
+    (".subckt top A B\nX1 pair\n.ends", "instance with no nodes"),
+])
+def test_garbled_netlists_fail(text, message):
+    with pytest.raises(harvest.BenchError, match=message):
+        harvest.kit_devices(harvest.read_subcircuits(text), "top", ["a", "b"], "xdut")
+
+
+def test_missing_top_fails():
+    with pytest.raises(harvest.BenchError, match="no subcircuit"):
+        harvest.kit_devices(harvest.read_subcircuits(NETLIST), "hilwatt", ["a"], "xdut")
+
+
+def waves_of(**columns):
+    time = np.linspace(0, 10e-9, 101)
+    return {"time": time, **{f"v({name})": np.asarray(values(time), dtype=float) for name, values in columns.items()}}
+
+
+def test_vpair_known_answer_and_window():
+    waves = waves_of(a=lambda t: 1.0 + 0.5 * np.sin(2 * np.pi * t / 4e-9), b=lambda t: np.zeros_like(t),
+                     c=lambda t: np.where(t > 9e-9, 3.0, 0.2))
+    devices = [("x1", ["a", "b"], "cap"), ("x2", ["c", "0"], "cap")]
+    worst, device = harvest.vpair_max(devices, waves, 0, 8e-9)
+    assert worst == pytest.approx(1.5, abs=0.01)
+    assert device == "x1"
+    worst, device = harvest.vpair_max(devices, waves, 0, 10e-9)
+    assert (worst, device) == (pytest.approx(3.0), "x2")
+
+
+def test_vpair_picks_the_worst_in_both_orders():
+    waves = waves_of(a=lambda t: np.full_like(t, 0.7), b=lambda t: np.full_like(t, -0.2), c=lambda t: np.full_like(t, 1.3))
+    devices = [("low", ["a", "b"], "cap"), ("high", ["c", "b", "0"], "nfet")]
+    assert harvest.vpair_max(devices, waves, 0, 5e-9) == (pytest.approx(1.5), "high")
+    assert harvest.vpair_max(devices[::-1], waves, 0, 5e-9) == (pytest.approx(1.5), "high")
+
+
+def test_vpair_counts_a_negative_difference():
+    waves = waves_of(a=lambda t: np.zeros_like(t), b=lambda t: np.full_like(t, 2.0))
+    assert harvest.vpair_max([("x", ["a", "b"], "cap")], waves, 0, 5e-9)[0] == pytest.approx(2.0)
+
+
+def test_vpair_missing_vector_fails():
+    waves = waves_of(a=lambda t: np.zeros_like(t))
+    with pytest.raises(harvest.BenchError, match="no vector v\\(b\\)"):
+        harvest.vpair_max([("x", ["a", "b"], "cap")], waves, 0, 5e-9)
+
+
+def test_window_outside_the_run_fails():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(harvest.BenchError, match="outside the run"):
+        harvest.average(time, time, 0.5e-6, 2e-6)
+
+
+def test_delivered_power_known_answers():
+    time = np.linspace(0, 1e-6, 1001)
+    flat = np.full_like(time, 1.0)
+    assert harvest.delivered_watts(time, flat, 0, 1e-6, 1000.0, 0.0) == pytest.approx(1e-3)
+    assert harvest.delivered_watts(time, flat, 0, 1e-6, 1e12, 20e-6) == pytest.approx(20e-6, rel=1e-6)
+    rising = 1.0 + 0.1 * time / 1e-6
+    stored = 0.5 * 100e-12 * (1.1 ** 2 - 1.0 ** 2) / 1e-6
+    assert harvest.delivered_watts(time, rising, 0, 1e-6, 1e12, 0.0) == pytest.approx(stored, rel=1e-6)
+    assert harvest.delivered_watts(time, rising[::-1], 0, 1e-6, 1e12, 0.0) == pytest.approx(-stored, rel=1e-6)
+
+
+def test_raw_file_round_trip(tmp_path):
+    names = ["time", "v(vout)", "v(xdut.xrect.v1)"]
+    table = np.array([[0, 1.0, 0.3], [1e-9, 1.1, 0.4], [2e-9, 1.2, 0.5]])
+    header = "Title: test\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 3\nNo. Points: 3\nVariables:\n"
+    header += "".join(f"\t{column}\t{name}\tvoltage\n" for column, name in enumerate(names))
+    path = tmp_path / "test.raw"
+    path.write_bytes(header.encode() + b"Binary:\n" + table.astype("<f8").tobytes())
+    waves = harvest.read_raw(path)
+    assert list(waves) == names
+    assert waves["v(xdut.xrect.v1)"].tolist() == [0.3, 0.4, 0.5]
+
+
+def test_garbled_raw_file_fails(tmp_path):
+    path = tmp_path / "bad.raw"
+    path.write_text("Title: test\nNo. Variables: 2\n")
+    with pytest.raises(harvest.BenchError, match="no binary raw file"):
+        harvest.read_raw(path)
+
+
+def resistor_surplus(supply):
+    return lambda volts: [supply - volt / 33e3 for volt in volts]
+
+
+def test_zoom_finds_a_resistor_balance():
+    assert harvest.zoom(resistor_surplus(30e-6), 0.05, 2.0) == pytest.approx(0.99, abs=1e-5)
+
+
+def test_zoom_sits_on_a_steep_limiter_knee():
+    def surplus(volts):
+        return [300e-6 - 20e-6 - 1e-9 * np.exp((volt - 1.2) / 0.001) for volt in volts]
+
+    expected = 1.2 + 0.001 * np.log(280e-6 / 1e-9)
+    assert harvest.zoom(surplus, 0.05, 2.0) == pytest.approx(expected, abs=2e-8)
+
+
+def test_zoom_without_a_crossing_is_none():
+    assert harvest.zoom(resistor_surplus(-1e-6), 0.05, 2.0) is None
+
+
+def test_zoom_counts_its_samples():
+    calls = []
+
+    def surplus(volts):
+        calls.append(len(volts))
+        return resistor_surplus(30e-6)(volts)
+
+    harvest.zoom(surplus, 0.05, 2.0, points=11, rounds=4)
+    assert calls == [11] * 4
+
+
+def test_supply_line_through_two_readings_in_either_order():
+    readings = [(0.8, 40e-6), (1.2, 20e-6)]
+    assert harvest.supply_line(readings, [1.0, 1.6]) == pytest.approx([30e-6, 0.0])
+    assert harvest.supply_line(readings[::-1], [1.0, 1.6]) == pytest.approx([30e-6, 0.0])
+    assert harvest.supply_line(readings[:1], [0.1, 2.0]) == [40e-6, 40e-6]
+
+
+def test_supply_line_refuses_garbled_readings():
+    for readings in ([], [(1.0, 1e-6)] * 3):
+        with pytest.raises(harvest.BenchError):
+            harvest.supply_line(readings, [1.0])
+
+
+def test_nets_cover_inner_and_outer_nodes():
+    found = harvest.nets(harvest.read_subcircuits(NETLIST), "top", ["in", "out", "0"], "xdut")
+    assert found == {"in", "out", "xdut.mid"}
+
+
+def test_diode_fixes_name_each_deep_well_diode():
+    devices = [("xdut.xrect.x1.xdpw", ["a", "b"], "sky130_fd_pr__model__parasitic__diode_pw2dn"),
+               ("xdut.xrect.x1.xdsub", ["0", "b"], "sky130_fd_pr__model__parasitic__diode_ps2dn"),
+               ("xdut.xrect.x1.xmna", ["a", "b", "0", "0"], "sky130_fd_pr__nfet_01v8_lvt")]
+    assert harvest.diode_fixes(devices) == [
+        "altermod xdut.xrect.x1.xdpw:diodeint rs=0",
+        "altermod xdut.xrect.x1.xdsub:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0",
+    ]
+
+
+def test_false_operating_point_fails():
+    waves = {"time": np.array([0.0, 1e-9]), "v(vout)": np.array([1.2, 1.2]), "v(xdut.xlim.tap)": np.array([312.0, 0.6])}
+    with pytest.raises(harvest.BenchError, match="xdut.xlim.tap"):
+        harvest.check_start(waves, 1.2)
+    waves["v(xdut.xlim.tap)"][0] = 0.585
+    harvest.check_start(waves, 1.2)
