@@ -1,0 +1,44 @@
+# Hilwatt
+
+PYTHON ?= python3
+CONFIG = signoff/hilwatt.toml
+SIM = signoff sim $(CONFIG)
+
+.PHONY: setup test rf signoff match review-r1 review-r6 review-r8
+
+setup:
+	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
+
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+rf: setup
+	$(SIM) rf --corner tt --at prf_dbm=-10 --at rload=33000 --at iload=0
+
+signoff: setup
+	signoff run $(CONFIG)
+
+match:
+	$(PYTHON) benches/tune_match.py
+
+# Checks of the design review's methods, recorded in the design review (tt, one run folder each)
+REVIEW = build/review
+MINUS10 = --at prf_dbm=-10 --at rload=33000 --at iload=0
+MINUS14 = --at prf_dbm=-14 --at rload=1e12 --at iload=3e-6
+ZERO = --at prf_dbm=0 --at rload=1e12 --at iload=20e-6
+
+review-r1: setup
+	$(SIM) rf --corner tt $(MINUS10) -D rf_options=--rf-off --out $(REVIEW)/r1_off_m10 -j 1
+	$(SIM) rf --corner tt $(MINUS14) -D rf_options=--rf-off --out $(REVIEW)/r1_off_m14 -j 1
+	$(SIM) rf --corner tt $(MINUS10) -D rf_options=--start=1.0 --out $(REVIEW)/r1_start_m10_1.0 -j 1
+	$(SIM) rf --corner tt $(MINUS10) -D rf_options=--start=1.1 --out $(REVIEW)/r1_start_m10_1.1 -j 1
+	$(SIM) rf --corner tt $(ZERO) -D rf_options=--start=1.18 --out $(REVIEW)/r1_start_0_1.18 -j 1
+	$(SIM) rf --corner tt $(ZERO) -D rf_options=--start=1.28 --out $(REVIEW)/r1_start_0_1.28 -j 1
+
+review-r6: setup
+	$(SIM) leak_op --corner tt --at temp=85 --out $(REVIEW)/r6_plain_op -j 1
+	$(SIM) leak --corner tt --at temp=85 --out $(REVIEW)/r6_resolved -j 1
+
+review-r8: setup
+	$(SIM) wake --corner tt -D wake_options=--settle=20e-6 --out $(REVIEW)/r8_settle -j 1
+	$(SIM) rf --corner tt $(ZERO) --out $(REVIEW)/r8_search -j 1
