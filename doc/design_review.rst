@@ -1,0 +1,85 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, and a second review of the plan and the specification followed. Each finding below gives the failing case, its severity, the fix taken and the testbench or run that covers it, with its result. Every figure is from the schematic (no block is drawn yet), and the corner is named with each. Figures of rows come from the CI run of ``signoff run signoff/hilwatt.toml``; the others name their ``make`` target.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 25 36
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - R1
+     - A 300-cycle run moves the 100 pF store by only millivolts, so the rf testbench would read back its own precharge. A dead rectifier precharged to 1.0 V reads about 26 % PCE.
+     - high
+     - The rf testbench holds the store at each trial's precharge (V1 and V2 at thirds, limiter and monitor from their DC state) and reads its mean current over the last 100 cycles. The next precharge is where that current meets the load curve with RF off, from operating points. The search stops below 1 % of the load current within six runs and otherwise prints nothing. PCE counts the held store's current as its energy change. A first search on a free-running store lost its way at regulated points (note "RF balance search lost at regulated points").
+     - ``make review-r1`` at tt. With the source amplitude at zero (``--rf-off``) the testbench prints no figure at -10 dBm into 33 kohm nor at -14 dBm with 3 uA, so ``pce``, ``weak_vout`` and ``weak_pg`` miss. At -10 dBm, precharges of 1.0 and 1.1 V balance at 1.20944 and 1.20959 V with 44.340 and 44.345 % PCE (0.004 pp apart). At 0 dBm and 20 uA, precharges of 1.18 and 1.28 V both balance at 1.233606 V with 2.4672 % PCE.
+   * - R2
+     - A limiter balanced at 1.20 V sits on the leakage point and passes microamps from a resting store.
+     - high
+     - Balance at 1.23 V (divider 660/1353). Knee and full-load budgets are rows of the project.
+     - ``limiter_dc`` at every corner (rows ``limiter_knee``, ``limiter_knee_mismatch``, ``limiter_full_load``): shunt current at 1.20 V is 0.059 nA (tt), 0.029 nA (ss_cold) and 1.45 nA (ff_hot), at most 1.95 nA over 30 mismatch samples at ff_hot. ``leak`` and ``leakage_mismatch`` as R6.
+   * - R3
+     - An NMOS-input OTA cannot pull the shunt gate low enough at ff_hot, and a PMOS pair runs out of headroom at ss_cold.
+     - high
+     - pfet_01v8_lvt input pair in weak inversion (V_SG 0.443 V at ss_cold, 1.16 V), wells on VDD, a tail that grows with the shunt current, and a 120 um shunt with L = 0.5 um.
+     - ``limiter_dc`` at ss_cold and ff_hot: the shunt takes 0.75 mA at 1.2367 V (ss_cold) and 1.2363 V (ff_hot). ``leak`` and ``weak_vout`` at ff_hot as in the table of results.
+   * - R4
+     - Two low poles (OTA output and store) leave the loop with no phase margin at 1 uA and negative margin at full load.
+     - high
+     - 5 pF Miller capacitor from VOUT to the shunt gate, in ``lim_clamp``.
+     - ``loop`` (row ``loop_stability``) by double injection at the gate over the three loop points: worst phase margin 67.5 deg (tt), 79.0 deg (ss_cold) and 57.1 deg (ff_hot).
+   * - R5
+     - The Miller capacitor makes the shunt take the whole 0 dBm current near 0.6 V, where the bias is not yet up, so the store never wakes. RF returning onto a charged store peaks near 1.9 V.
+     - high
+     - An NFET holds the shunt gate at VSS until the bias block's OK flag rises. The second review's fast path (C1) covers the return.
+     - ``wake`` from an empty store at 0 dBm and 20 uA (rows ``function_tt``, ``function``, ``wake_stress``): awake at every corner. VOUT peaks at 1.429 V (tt), 1.545 V (ss_cold) and 1.230 V (ff_hot), and ends at 1.2261, 1.2232 and 1.2293 V with PG high. The largest terminal pair over the whole bench is 1.861 V (ss_cold, waking from empty).
+   * - R6
+     - With RF off every stage is a symmetric latch, so a plain operating point sets A equal to B and reads the leakage 75 to 145 times too high.
+     - high
+     - ``leak`` starts every stage resolved (A high, B low) by ``.ic``, settles for 50 us and prints no figure unless every stage still holds 0.3 V between A and B.
+     - ``make review-r6`` at tt, 85 C: the plain operating point (``leak_op``) leaves stage 1 with A and B 0.5 pV apart and reads 167.7 nA. The resolved start (``leak``) keeps every stage split by 0.399 V or more and reads 36.1 nA (chain 11.1 nA, shunt 0.9 nA, clamp 24.1 nA). In the CI run, ``leakage`` is 97.9 nA at worst (ff_hot) and ``leakage_mismatch`` 42.1 nA at worst (20 samples, tt).
+   * - R7
+     - At its own limits the PCE budget gives 24.9 %, with nothing left for ss_cold.
+     - medium
+     - Conversion floor of 35 % at every corner, bridge PMOS sized at ss_cold (W = 16 um, L = 0.6 um, 4 fingers).
+     - ``rf`` at -10 dBm into 33 kohm (rows ``pce``, ``pce_stretch``): 44.34 % (tt), 31.02 % (ss_cold, balanced at 1.012 V) and 45.11 % (ff_hot).
+   * - R8
+     - Settled regulation runs need 13 to 50 us each and would take CI 20 to 40 minutes.
+     - medium
+     - Regulation points are static balances found by the R1 search. Only ``wake`` runs long.
+     - One whole CI run (``.ci/run`` in a clean clone, 8 cores) took 1026 s, 1017 s of it in ``signoff run``. ``make review-r8`` at tt, 0 dBm, 20 uA: a free 20 us transient from an empty store ends at 1.23320 V (mean of the last 100 cycles), and the rf balance search gives 1.233606 V, 0.4 mV apart.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 25 36
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - C1
+     - RF returns at 0 dBm onto a 1.2 V store at ss_cold with the shunt gate at 0 V. The OTA moves the Miller capacitor at only 25 to 50 mV/us, so VOUT overshoots to about 2.0 V. A diode stack from VOUT to the gate cannot help, because the Miller capacitor makes the gate follow VOUT during the rise.
+     - high
+     - A slew detector in ``lim_clamp``, independent of the bias: a capacitor from VOUT into a trickle-biased diode, a current comparator, and an NMOS follower from VOUT that lifts the gate and releases the clamp while the rise lasts.
+     - ``wake``, RF returning at 0 dBm and 20 uA onto a store resting at 1.2 V: VOUT peaks at 1.454 V (tt), 1.495 V (ss_cold) and 1.476 V (ff_hot), and ends at 1.2292, 1.2353 and 1.2278 V with PG high.
+   * - C2
+     - The full-load budget of 1.255 V leaves room for only 1.2 sigma of OTA offset at ss_cold, and the regulation row runs without mismatch.
+     - medium
+     - Full-load VOUT held to 1.247 V without mismatch, and the limiter checked under mismatch at its largest shunt current.
+     - Rows ``limiter_full_load`` (``limiter_dc``) and ``limiter_load_mismatch`` (``limreg``, 30 samples at ss_cold): 1.2367 V at ss_cold without mismatch, and 1.2287 to 1.2426 V over 30 samples at ss_cold.
+   * - C3
+     - A bias whose start-up fires only from a discharged capacitor stays off after the store sags to about 0.4 V and RF returns, so the clamp holds the limiter off and VOUT passes 1.95 V. The ``start`` and ``wake`` testbenches of the plan begin only from an empty store.
+     - high
+     - The bias start-up is a static kick gated by a run detector, with no capacitor, so it fires from any supply history.
+     - ``wake``: the load lets the running macro's store sag to 0.1, 0.5 and 0.9 V with RF off (it ends 0.149 to 0.910 V), then RF returns at 0 dBm. Every case wakes at every corner with PG high, and VOUT peaks at 1.493 V at most (ss_cold, from 0.910 V). ``start`` (row ``startup``) ramps the bias from zero in 1 us and 1 ms and after sags to 0.1 to 0.9 V: the bias current ratio is 0.999998 at worst (ff_hot).

@@ -1,0 +1,98 @@
+# Hilwatt
+
+Hilwatt is a 915 MHz RF-to-DC harvester macro on SKY130 for a battery-free automotive sensor tag. It takes the field from a balanced 73 ohm antenna through an off-chip L-match and charges the tag's 100 pF store to a limited 1.23 V. A power-good output tells the tag when the store is usable.
+
+The rectifier is three cross-coupled differential-drive stages (Wong and Chen, *Power efficient multi-stage CMOS rectifier design for UHF RFID tags*, Section 3), fed in parallel through MIM coupling capacitors and stacked in series at DC. Each stage sits in its own deep n-well, with its p-well tied to the stage's low node and its n-well to its high node, so every transistor has its body on its source and the stacked stages carry no body effect. A shunt limiter holds the store at 1.23 V, a power-good comparator with switched-tap hysteresis watches it, and a self-biased reference feeds both.
+
+```
+            off-chip                 Hilwatt macro
+ antenna  +---------+  RFP  +-------------+-------------+-------------+
+ 73 ohm --| L-match |=======| rect_stage  | rect_stage  | rect_stage  |-- VOUT --+-- 100 pF store
+ balanced | Q = 40  |  RFN  | VSS..V1     | V1..V2      | V2..VOUT    |          +-- load
+          +---------+       +-------------+-------------+-------------+          |
+                         VREF 0.6 V ----+--------------------------------+       |
+                                        |                                |       |
+           bias (OK) --> lim_clamp, lim_ota --> shunt gate <-- Miller C --+-------+
+           bias -------> pg_monitor (pg_div taps switched by PG) --> PG
+```
+
+## Results
+
+Every figure below is from the schematic (no block is drawn yet), from the CI run of `signoff run signoff/hilwatt.toml` (`.ci/run`) over the corners tt (27 C), ss_cold (ss, -40 C, high R and C) and ff_hot (ff, 85 C, low R and C). The worst figure is given with the corner that made it. The run ends SIGNOFF OPEN, with one row pending.
+
+| Row | What | Limit | Worst figure | Corner | Status |
+| --- | --- | --- | --- | --- | --- |
+| `pce` | PCE at -10 dBm into 33 kohm | at least 25 % | 31.0 % | ss_cold | met |
+| `pce_stretch` | PCE at -10 dBm into 33 kohm, typical (stretch) | at least 38 % | 44.3 % | tt | met |
+| `weak_vout` | Output at -14 dBm, 3 uA | at least 1.16 V | 1.212 V | ss_cold | met |
+| `weak_pg` | Power-good at -14 dBm, 3 uA | high | high | every corner | met |
+| `regulation` | Output from -6 to 0 dBm at 20 uA | 1.14 to 1.26 V | 1.2344 V | ss_cold, 0 dBm | met |
+| `stress` | Largest terminal pair, -6 to 0 dBm at 20 uA | at most 1.95 V | 1.307 V | ss_cold, 0 dBm | met |
+| `function_tt` | Wakes at 0 dBm, 20 uA, typical | awake | awake | tt | met |
+| `function` | Wakes at 0 dBm, 20 uA | awake | awake | every corner | met |
+| `wake_stress` | Largest terminal pair while waking | at most 1.95 V | 1.861 V | ss_cold | met |
+| `leakage` | Reverse leakage from 1.2 V, RF off, 85 C | at most 200 nA | 97.9 nA | ff_hot | met |
+| `leakage_mismatch` | The same, 20 mismatch samples | at most 200 nA | 42.1 nA | tt | met |
+| `iq` | Limiter and monitor quiescent current at 1.0 V | at most 2 uA | 0.80 uA | tt | met |
+| `pg_rise` | Power-good rising threshold | 1.04 to 1.16 V | 1.1025 V | ff_hot | met |
+| `pg_rise_mismatch` | The same, 30 mismatch samples | 1.04 to 1.16 V | 1.0919 to 1.1125 V | tt | met |
+| `pg_hyst` | Power-good hysteresis | at least 50 mV | 80.4 mV | ff_hot | met |
+| `pg_hyst_mismatch` | The same, 30 mismatch samples | at least 50 mV | 78.7 mV | tt | met |
+| `loop_stability` | Limiter phase margin, worst of three points | at least 45 deg | 57.1 deg | ff_hot | met |
+| `startup` | Bias current after ramps and sags over its started value | at least 0.9 | 0.99999 | ff_hot | met |
+| `model_agreement` | Model PCE against the transistors at -14 and -10 dBm | at most 3 pp | none |  | pending: the model is not built yet |
+| `limiter_knee` | Shunt current at VOUT = 1.20 V (project row) | at most 30 nA | 1.45 nA | ff_hot | met |
+| `limiter_knee_mismatch` | The same, 30 mismatch samples (project row) | at most 30 nA | 2.05 nA | ff_hot | met |
+| `limiter_full_load` | VOUT at 0.75 mA shunt current (project row) | at most 1.247 V | 1.2367 V | ss_cold | met |
+| `limiter_load_mismatch` | Settled VOUT at full load, 30 mismatch samples (project row) | 1.14 to 1.26 V | 1.2287 to 1.2426 V | ss_cold | met |
+
+## Pins
+
+| Pin | Direction | Description |
+| --- | --- | --- |
+| RFP, RFN | input | differential RF from the L-match, no DC path on chip |
+| VOUT | output | rectified and limited store, 1.23 V nominal, 100 pF off-chip |
+| PG | output | power-good in the VOUT domain, high above 1.10 V, low again below 1.02 V |
+| VREF | input | 0.6 V reference, driven through 10 kohm |
+| VSS | ground | ground and substrate |
+
+## Getting started
+
+The project needs the sign-off tool `signoff`, ngspice 45, the sky130A kit under `$PDK_ROOT`, Python 3 with NumPy, and pytest. On a machine of the project's kind every tool but pytest is already installed. The sign-off verdict of `signoff run` is its last line, and only SIGNOFF PASS is signed off.
+
+Two commands set up and run everything on a fresh machine. The first runs the main job, the rf testbench at typical, -10 dBm and 33 kohm. The second runs the tests.
+
+```
+make rf
+make test
+```
+
+`make signoff` runs the whole sign-off, and `.ci/run` does what CI does: it installs the packages, runs `make test` and `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. One whole CI run in a clean clone with an empty HOME took 1026 s (17.1 minutes) on 8 cores, 1017 s of it in `signoff run`. The checks of the design review's methods are `make review-r1`, `make review-r6` and `make review-r8`, recorded in the Design review.
+
+## Layout of the repository
+
+| Folder | Contents |
+| --- | --- |
+| `cells/` | one hand-written SPICE subcircuit for each leaf block |
+| `top/` | the parent netlists `rectifier`, `limiter` and `hilwatt`, which the testbenches include |
+| `benches/` | ngspice testbenches, the Python command testbenches `rf.py` and `wake.py` with their shared `harvest.py`, and the match (`match.spice`, written by `tune_match.py`) |
+| `signoff/` | the sign-off configuration, the locked limits and the list of open items |
+| `tests/` | pytest tests of the testbenches' own measurements |
+| `doc/` | the design review, the match tuning record and a note for each design failure |
+
+## Testbenches
+
+| Testbench | What it runs | Figures |
+| --- | --- | --- |
+| `rf` | the macro behind the antenna and match. Each trial holds VOUT at a precharge through a bench source (V1 and V2 at thirds, limiter and monitor from their DC state), runs 300 RF cycles and reads the source's mean current over the last 100, which is the current a free store would take there. The next precharge is where the trials' current meets the current that load, limiter, monitor and bias draw with RF off, from operating points. The search stops below 1 % of the load current within six trials, or prints nothing. PCE counts the held store's current as its energy change. | `pce_pct`, `vout_v`, `pg_high`, `vpair_max_v` |
+| `wake` | the macro at 0 dBm and 20 uA: 10 us from an empty store, RF returning onto a store resting at 1.2 V, and RF returning after the load has let the store sag to 0.1, 0.5 and 0.9 V | `awake`, `vpair_max_v` |
+| `leak` | chain, shunt and clamp from a 1.2 V store with RF off, every stage started resolved, after a 50 us settling transient | `ileak_na` |
+| `iq` | limiter, monitor and bias at VOUT = 1.0 V, from a transient | `iq_ua` |
+| `pg` | bias, divider and monitor on a slow VOUT ramp up and down, PG loading a kit inverter | `vrise_v`, `hyst_mv` |
+| `loop` | limiter loop gain by double injection at the shunt gate, at 1 uA, 60 uA and full load | `pm_deg` |
+| `start` | the bias on 1 us and 1 ms ramps from zero and after sags to 0.1 to 0.9 V | `ibias_ratio` |
+| `limiter_dc`, `limreg` | the limiter's knee and full-load balance, and its settled VOUT at full load | `ishunt_120_na`, `vout_full_v`, `vout_v` |
+
+`vpair_max_v` is the largest voltage between any two terminals of any kit device of the macro over the measured window. The RF testbenches take their device list from the netlists that signoff hands them.
+
+The deep n-well diodes of the kit carry a series resistance near 1e-11 ohm in ngspice, which leaves microamp rounding errors on the stage rails. Every testbench that holds the rectifier therefore sets `rs=0` on those diode models with `altermod` before its transient.
