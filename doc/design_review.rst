@@ -54,7 +54,7 @@ First review
      - Settled regulation runs need 13 to 50 us each and would take CI 20 to 40 minutes.
      - medium
      - Regulation points are static balances found by the R1 search. Only ``wake`` runs long.
-     - One whole CI run (``.ci/run`` in a clean clone, 8 cores) took 1026 s, 1017 s of it in ``signoff run``. ``make review-r8`` at tt, 0 dBm, 20 uA: a free 20 us transient from an empty store ends at 1.23320 V (mean of the last 100 cycles), and the rf balance search gives 1.233606 V, 0.4 mV apart.
+     - One whole CI run (``.ci/run`` in a clean clone, 8 cores) took 1328 s, 1318 s of it in ``signoff run``, under the 30 minutes. ``make review-r8`` at tt, 0 dBm, 20 uA: a free 20 us transient from an empty store ends at 1.23320 V (mean of the last 100 cycles), and the rf balance search gives 1.233606 V, 0.4 mV apart.
 
 Second review
 -------------

@@ -39,7 +39,7 @@ Every figure below is from the schematic (no block is drawn yet), from the CI ru
 | `pg_hyst` | Power-good hysteresis | at least 50 mV | 80.4 mV | ff_hot | met |
 | `pg_hyst_mismatch` | The same, 30 mismatch samples | at least 50 mV | 78.7 mV | tt | met |
 | `loop_stability` | Limiter phase margin, worst of three points | at least 45 deg | 57.1 deg | ff_hot | met |
-| `startup` | Bias current after ramps and sags over its started value | at least 0.9 | 0.99999 | ff_hot | met |
+| `startup` | Bias current after ramps and sags over its started value | at least 0.9 | 0.999998 | ff_hot | met |
 | `model_agreement` | Model PCE against the transistors at -14 and -10 dBm | at most 3 pp | none |  | pending: the model is not built yet |
 | `limiter_knee` | Shunt current at VOUT = 1.20 V (project row) | at most 30 nA | 1.45 nA | ff_hot | met |
 | `limiter_knee_mismatch` | The same, 30 mismatch samples (project row) | at most 30 nA | 2.05 nA | ff_hot | met |
@@ -67,7 +67,7 @@ make rf
 make test
 ```
 
-`make signoff` runs the whole sign-off, and `.ci/run` does what CI does: it installs the packages, runs `make test` and `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. One whole CI run in a clean clone with an empty HOME took 1026 s (17.1 minutes) on 8 cores, 1017 s of it in `signoff run`. The checks of the design review's methods are `make review-r1`, `make review-r6` and `make review-r8`, recorded in the Design review.
+`make signoff` runs the whole sign-off, and `.ci/run` does what CI does: it installs the packages, runs `make test` and `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. One whole CI run in a clean clone with an empty HOME took 1328 s (22.1 minutes) on 8 cores, 1318 s of it in `signoff run`. The checks of the design review's methods are `make review-r1`, `make review-r6` and `make review-r8`, recorded in the Design review.
 
 ## Layout of the repository
 
