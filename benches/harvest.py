@@ -85,19 +85,6 @@ def kit_devices(subcircuits, top, nodes, prefix):
     return found
 
 
-def nets(subcircuits, top, nodes, prefix):
-    """Every net below an instance of top, in ngspice's names, kit devices' inner nodes aside."""
-    found = {node for node in nodes if node != "0"}
-    ports, instances = subcircuits[top]
-    mapping = dict(zip(ports, nodes))
-    for instance, inner, model in instances:
-        outer = outer_nets(inner, mapping, prefix)
-        found |= {node for node in outer if node != "0"}
-        if not KIT_DEVICE.fullmatch(model):
-            found |= nets(subcircuits, model, outer, f"{prefix}.{instance}")
-    return found
-
-
 # Simulation
 
 def read_raw(path):
@@ -271,6 +258,11 @@ def vpair_max(devices, waves, start, stop):
     if where is None:
         raise BenchError("no device with two terminals was found")
     return worst, where
+
+
+def pg_high(waves):
+    """True when PG ends above half of VOUT, as the kit inverter that it drives reads it."""
+    return bool(waves["v(pg)"][-1] > waves["v(vout)"][-1] / 2)
 
 
 def save_lines(devices, extra=()):

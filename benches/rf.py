@@ -92,13 +92,13 @@ def main():
 
     # Report the balanced run, counting the held store's current as its energy change
     precharge, current, _, waves = min(good, key=lambda trial: abs(trial[1]))
-    time, vout, pg = waves["time"], waves["v(vout)"], waves["v(pg)"]
+    time, vout = waves["time"], waves["v(vout)"]
     delivered = harvest.delivered_watts(time, vout, start, stop, rload, iload) + precharge * current
     stress, device = harvest.vpair_max(devices, waves, start, stop)
     print(f"balanced at {precharge:.6f} V after {len(trials)} runs; largest terminal pair on {device}", file=sys.stderr)
     print(f"pce_pct = {100 * delivered / available:.4f}")
     print(f"vout_v = {harvest.average(time, vout, start, stop):.5f}")
-    print(f"pg_high = {int(pg[-1] > vout[-1] / 2)}")
+    print(f"pg_high = {int(harvest.pg_high(waves))}")
     print(f"vpair_max_v = {stress:.5f}")
     return 0
 

@@ -25,10 +25,9 @@ def final_level(waves):
 
 def settled(waves):
     """1 when PG is high and VOUT, averaged over the last cycles, lies in the regulation band."""
-    vout, pg = waves["v(vout)"], waves["v(pg)"]
     level = final_level(waves)
-    high = bool(pg[-1] > vout[-1] / 2)
-    return int(high and LOW <= level <= HIGH), f"VOUT peak {vout.max():.3f} V, final {level:.4f} V, PG {'high' if high else 'low'}"
+    high = harvest.pg_high(waves)
+    return int(high and LOW <= level <= HIGH), f"VOUT peak {waves['v(vout)'].max():.3f} V, final {level:.4f} V, PG {'high' if high else 'low'}"
 
 
 def end_state(waves):
@@ -46,7 +45,7 @@ def main():
     header += "\n.param rload=1e12"
     devices = harvest.kit_devices(subcircuits, "hilwatt", harvest.MACRO_PINS, "xdut")
     saves = harvest.save_lines(devices, ["vout", "pg"])
-    every = harvest.save_lines([], harvest.nets(subcircuits, "hilwatt", harvest.MACRO_PINS, "xdut") | {"pg_b"})
+    every = harvest.save_lines(devices, ["vout", "pg", "pg_b"])
     fixes = harvest.diode_fixes(devices)
     resting = harvest.stage_levels(REST_VOLTS, resolved=True)
 
@@ -82,7 +81,9 @@ def main():
     def sag(level):
         seconds = harvest.STORE * (REST_VOLTS - level) / iload
         deck = harvest.macro_deck(f"sag to {level} V", header, resting, every, seconds, rf_on=0, points_per_cycle=0.2)
-        state = end_state(harvest.run_spice(deck[0], folder, f"sag{level}", deck[1], fixes)[0])
+        waves = harvest.run_spice(deck[0], folder, f"sag{level}", deck[1], fixes)[0]
+        harvest.check_start(waves, REST_VOLTS)
+        state = end_state(waves)
         deck = harvest.macro_deck(f"return after sag to {level} V", header, state, saves, RETURN_DELAY + RETURN_SECONDS,
                                   rf_delay=RETURN_DELAY, points_per_cycle=POINTS_PER_CYCLE)
         return judge(f"return after a sag to {state['vout']:.3f} V", f"return{level}", deck)

@@ -167,9 +167,9 @@ def test_supply_line_refuses_garbled_readings():
             harvest.supply_line(readings, [1.0])
 
 
-def test_nets_cover_inner_and_outer_nodes():
-    found = harvest.nets(harvest.read_subcircuits(NETLIST), "top", ["in", "out", "0"], "xdut")
-    assert found == {"in", "out", "xdut.mid"}
+def test_saves_cover_inner_and_outer_nodes():
+    devices = harvest.kit_devices(harvest.read_subcircuits(NETLIST), "top", ["in", "out", "0"], "xdut")
+    assert harvest.save_lines(devices, ["pg_b"]) == [".save v(in) v(out) v(pg_b) v(xdut.mid)"]
 
 
 def test_diode_fixes_name_each_deep_well_diode():
@@ -188,3 +188,12 @@ def test_false_operating_point_fails():
         harvest.check_start(waves, 1.2)
     waves["v(xdut.xlim.tap)"][0] = 0.585
     harvest.check_start(waves, 1.2)
+
+
+def test_pg_high_reads_pg_against_half_of_vout():
+    waves = {"v(vout)": np.array([0.0, 1.2]), "v(pg)": np.array([0.0, 1.19])}
+    assert harvest.pg_high(waves)
+    waves["v(pg)"], waves["v(vout)"] = np.array([1.19, 0.01]), np.array([0.0, 1.2])
+    assert not harvest.pg_high(waves)
+    with pytest.raises(KeyError):
+        harvest.pg_high({"v(vout)": np.array([1.2, 1.2])})
