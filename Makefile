@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG = signoff/hilwatt.toml
 SIM = signoff sim $(CONFIG)
 
-.PHONY: setup test rf signoff match review-r1 review-r6 review-r8
+.PHONY: setup test rf signoff match layout pictures review-r1 review-r6 review-r8
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
@@ -20,6 +20,16 @@ signoff: setup
 
 match:
 	$(PYTHON) benches/tune_match.py
+
+# Drawn blocks, written by their Magic scripts under build/layout
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN = rect_stage shunt
+
+layout: $(DRAWN:%=build/layout/%.mag)
+
+build/layout/%.mag: layout/%.tcl
+	mkdir -p build/layout
+	cd build/layout && $(MAGIC) $(CURDIR)/layout/$*.tcl </dev/null
 
 # Checks of the design review's methods, recorded in the design review (tt, one run folder each)
 REVIEW = build/review

@@ -10,12 +10,12 @@ Reverse leakage from a resting store
 save i(vchain) i(vshunt) i(vclamp) v(xrect.v1) v(xrect.v2) v(xrect.x1.a) v(xrect.x1.b) v(xrect.x2.a) v(xrect.x2.b) v(xrect.x3.a) v(xrect.x3.b)
 
 * remove the deep n-well diodes' series resistance, which leaves microamp rounding errors
-altermod xrect.x1.xdpw:diodeint rs=0
-altermod xrect.x2.xdpw:diodeint rs=0
-altermod xrect.x3.xdpw:diodeint rs=0
-altermod xrect.x1.xdsub:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
-altermod xrect.x2.xdsub:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
-altermod xrect.x3.xdsub:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
+altermod xrect.xw1.xdpw:diodeint rs=0
+altermod xrect.xw2.xdpw:diodeint rs=0
+altermod xrect.xw3.xdpw:diodeint rs=0
+altermod xrect.xw1.xdsub:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
+altermod xrect.xw2.xdsub:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
+altermod xrect.xw3.xdsub:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
 
 * settle, then average the last 10 us
 tran 50n 50u

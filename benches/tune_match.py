@@ -76,8 +76,8 @@ CMATCH RFP RFN {c_shunt * 1e15:.4g}f
 def diode_fix():
     lines = []
     for stage in (1, 2, 3):
-        lines.append(f"altermod xrect.x{stage}.xdpw:diodeint rs=0")
-        lines.append(f"altermod xrect.x{stage}.xdsub:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0")
+        lines.append(f"altermod xrect.xw{stage}.xdpw:diodeint rs=0")
+        lines.append(f"altermod xrect.xw{stage}.xdsub:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0")
     return "\n".join(lines)
 
 

@@ -22,14 +22,6 @@ XMPB B A VHI VHI sky130_fd_pr__pfet_01v8_lvt W=16 L=0.6 nf=4 ad=2.32 as=3.48 pd=
 * hold, 0.87 pF for about 20 mV ripple at 35 uA
 XCH VHI VLO sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 
-* deep n-well junctions
-* isolated p-well of 8 x 8 um under the NMOS pair and its tap, about 25 fF + 12 fF at 0 V
-* deep n-well of 20 x 10 um under both pairs, about 15 fF + 49 fF at 0 V
-* The kit gives these diodes a series resistance near 1e-11 ohm in ngspice, which leaves false
-* microamp currents on VLO and VHI. Benches set rs=0 on both models with altermod.
-XDPW VLO VHI sky130_fd_pr__model__parasitic__diode_pw2dn area=64 perim=32
-XDSUB VSS VHI sky130_fd_pr__model__parasitic__diode_ps2dn area=200 perim=60
-
 * bottom-plate parasitics, 12.4 aF/um2 and 41 aF/um
 CBOT_A RFP VSS 12f
 CBOT_B RFN VSS 12f

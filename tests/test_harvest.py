@@ -173,12 +173,12 @@ def test_saves_cover_inner_and_outer_nodes():
 
 
 def test_diode_fixes_name_each_deep_well_diode():
-    devices = [("xdut.xrect.x1.xdpw", ["a", "b"], "sky130_fd_pr__model__parasitic__diode_pw2dn"),
-               ("xdut.xrect.x1.xdsub", ["0", "b"], "sky130_fd_pr__model__parasitic__diode_ps2dn"),
+    devices = [("xdut.xrect.xw1.xdpw", ["a", "b"], "sky130_fd_pr__model__parasitic__diode_pw2dn"),
+               ("xdut.xrect.xw1.xdsub", ["0", "b"], "sky130_fd_pr__model__parasitic__diode_ps2dn"),
                ("xdut.xrect.x1.xmna", ["a", "b", "0", "0"], "sky130_fd_pr__nfet_01v8_lvt")]
     assert harvest.diode_fixes(devices) == [
-        "altermod xdut.xrect.x1.xdpw:diodeint rs=0",
-        "altermod xdut.xrect.x1.xdsub:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0",
+        "altermod xdut.xrect.xw1.xdpw:diodeint rs=0",
+        "altermod xdut.xrect.xw1.xdsub:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0",
     ]
 
 
