@@ -161,16 +161,17 @@ def parameter(name):
     return float(value)
 
 
-def macro_deck(title, header, initial, saves, stop, rf_on=1, rf_delay=0.0, uic=False, points_per_cycle=40, hold=None):
+def macro_deck(title, header, initial, saves, stop, rf_on=1, rf_delay=0.0, uic=False, points_per_cycle=40, hold=None,
+               carrier=FREQUENCY):
     """The macro behind the antenna and match, with VREF through 10 kohm, the kit inverter on PG, the store
     and the loads, and its transient. A hold voltage keeps the store there through the source VHOLD.
     Returns (netlist, analysis)."""
-    step = PERIOD / points_per_cycle
+    step = 1 / carrier / points_per_cycle
     netlist = "\n".join([
         f"* {title}",
         header,
         f'.include "{ROOT / "benches" / "match.spice"}"',
-        f".param rf_on={rf_on} rf_delay={rf_delay:.6g}",
+        f".param rf_on={rf_on} rf_delay={rf_delay:.6g} carrier_hz={carrier:.9g}",
         "XANT RFP RFN 0 antenna_match",
         "XDUT RFP RFN VOUT PG VREF_IN 0 hilwatt",
         "VREF VREF_SRC 0 {vref}",
@@ -183,7 +184,7 @@ def macro_deck(title, header, initial, saves, stop, rf_on=1, rf_delay=0.0, uic=F
         *([".ic " + " ".join(f"v({node})={volts:.6f}" for node, volts in initial.items())] if initial else []),
         *saves,
     ])
-    return netlist, f"tran {step:.4g} {stop:.6g} 0 {step:.4g}" + (" uic" if uic else "")
+    return netlist, f"tran {step:.6g} {stop:.12g} 0 {step:.6g}" + (" uic" if uic else "")
 
 
 def stage_levels(vout, resolved):
@@ -203,9 +204,14 @@ MACRO_PINS = ["rfp", "rfn", "vout", "pg", "vref_in", "0"]
 # Measurements
 
 def window(time, wave, start, stop):
-    """Samples of a wave between start and stop, with both ends interpolated."""
-    if start < time[0] or stop > time[-1] or stop <= start:
+    """Samples of a wave between start and stop, with both ends interpolated.
+
+    ngspice may end a run a rounding error short of its requested stop, so ends within a
+    billionth of the run's length of the run are taken as the run's own ends."""
+    slack = 1e-9 * (time[-1] - time[0])
+    if start < time[0] - slack or stop > time[-1] + slack or stop <= start:
         raise BenchError(f"window {start:g} to {stop:g} s is outside the run ({time[0]:g} to {time[-1]:g} s)")
+    start, stop = max(start, time[0]), min(stop, time[-1])
     inside = (time > start) & (time < stop)
     times = np.concatenate(([start], time[inside], [stop]))
     return times, np.interp(times, time, wave)
@@ -292,6 +298,48 @@ def zoom(surplus_at, low, high, points=21, rounds=7):
             return None
         low, high = found
     return (low + high) / 2
+
+
+def next_precharge(readings, demand, low, high):
+    """Next store voltage to try, or None where no balance lies between low and high.
+
+    readings are (volts, surplus, supplied) of the trials so far: the current that the held store
+    takes, and the rectifier's own current (surplus plus the load curve). demand gives the load
+    curve at a list of voltages. The rectifier gives less current the higher the store, so a flat
+    line through the reading nearest the balance crosses the load curve beyond it, and the next
+    trial brackets the balance. Within the bracket the line runs through the two readings nearest
+    the balance, and the bracket's middle is taken where it meets the load curve outside."""
+    gaining = [reading for reading in readings if reading[1] > 0]
+    losing = [reading for reading in readings if reading[1] < 0]
+    if not gaining and not losing:
+        raise BenchError("the search needs a reading with a store current")
+    below = max(gaining, key=lambda reading: reading[0]) if gaining else None
+    above = min(losing, key=lambda reading: reading[0]) if losing else None
+
+    def crossing(line, start, stop):
+        return zoom(lambda volts: [supply - drawn for supply, drawn in zip(line(volts), demand(volts))], start, stop)
+
+    # Inside a bracket, on the line through its ends
+    if below and above:
+        if below[0] >= above[0]:
+            raise BenchError(f"the store gains current at {below[0]:.6g} V but loses it at {above[0]:.6g} V, below that")
+        nearest = sorted(readings, key=lambda reading: abs(reading[1]))[:2]
+        ends = [(reading[0], reading[2]) for reading in nearest]
+        guess = crossing(lambda volts: supply_line(ends, volts), below[0], above[0])
+        if guess is None or not below[0] < guess < above[0]:
+            guess = (below[0] + above[0]) / 2
+        return guess
+
+    # Beyond every reading, on a flat line that overshoots the balance
+    if above:
+        if above[0] <= low:
+            return None
+        guess = crossing(lambda volts: [above[2] for _ in volts], low, above[0])
+        return low if guess is None else guess
+    if below[0] >= high:
+        return None
+    guess = crossing(lambda volts: [below[2] for _ in volts], below[0], high)
+    return high if guess is None else guess
 
 
 def supply_line(readings, volts):

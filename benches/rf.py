@@ -10,6 +10,7 @@ from pathlib import Path
 import harvest
 
 CYCLES, AVERAGED, RUNS = 300, 100, 6
+EXTEND_CYCLES, EXTENSIONS = 600, 4
 LOW_VOLTS, HIGH_VOLTS = 0.05, 2.0
 BALANCE_VOLTS = 1.235
 TOLERANCE, FINISH = 0.01, 0.25
@@ -19,6 +20,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--start", type=float, help="first precharge in volts (default: from the load)")
     parser.add_argument("--rf-off", action="store_true", help="zero source amplitude, a check of the method")
+    parser.add_argument("--carrier", type=float, default=harvest.FREQUENCY, help="carrier frequency in Hz")
+    parser.add_argument("--free", type=float, help="after the balance, let the store run free this many seconds")
     options = parser.parse_args()
 
     prf_dbm, rload, iload, reference = (harvest.parameter(name) for name in ("prf_dbm", "rload", "iload", "vref"))
@@ -28,7 +31,7 @@ def main():
     saves = harvest.save_lines(devices, ["vout", "pg"]) + [".save i(vhold)"]
     fixes = harvest.diode_fixes(devices)
     available = harvest.available_watts(prf_dbm)
-    start, stop = (CYCLES - AVERAGED) * harvest.PERIOD, CYCLES * harvest.PERIOD
+    period = 1 / options.carrier
     rf_on = 0 if options.rf_off else 1
 
     # Guess the first precharge from the load
@@ -36,12 +39,15 @@ def main():
     if first is None:
         first = BALANCE_VOLTS if rload > 1e9 else min(BALANCE_VOLTS, math.sqrt(0.35 * available * rload))
 
+    runs = 0
+
     def demand(volts):
         """Current the held store supplies with RF off (load, limiter, monitor and bias) at each voltage,
         from an operating point each, with the bias steered to its running state."""
         nonlocal runs
         runs += 1
-        netlist, _ = harvest.macro_deck("load curve", header, {}, [".save i(vhold)"], stop, rf_on=0, hold=volts[0])
+        netlist, _ = harvest.macro_deck("load curve", header, {}, [".save i(vhold)"], CYCLES * period, rf_on=0,
+                                        hold=volts[0], carrier=options.carrier)
         netlist += f"\n.nodeset v(xdut.ok)={max(volts):.6f}"
         steps = " ".join(f"{volt:.12g}" for volt in volts)
         analysis = f"foreach level {steps}\nalter vhold dc = $level\nop\nprint i(vhold)\nend"
@@ -55,51 +61,110 @@ def main():
         """Largest store current that counts as a balance at a precharge: 1 % of the load current."""
         return TOLERANCE * (precharge / rload + iload)
 
-    trials, runs = [], 0
+    trials = []
+
+    def start_levels(precharge):
+        """Rectifier nodes from the settled trial nearest the precharge, scaled to it, or at thirds.
+
+        Each stage's A and B settle well away from their midpoint at weak drive (about 80 % of the
+        stage voltage at ss_cold, -14 dBm), over hundreds of cycles, so a scaled settled state
+        shortens every trial after the first."""
+        if not trials:
+            levels = harvest.stage_levels(precharge, resolved=False)
+            del levels["vout"]
+            return levels
+        nearest = min(trials, key=lambda trial: abs(trial["volts"] - precharge))
+        scale = precharge / nearest["volts"]
+        return {node: volts * scale for node, volts in nearest["means"].items() if node.startswith("xdut.xrect.")}
+
+    def window_means(waves, stop):
+        """Mean of every saved node over the last averaged cycles, less the held store."""
+        return {name[2:-1]: harvest.average(waves["time"], values, stop - AVERAGED * period, stop)
+                for name, values in waves.items() if name.startswith("v(") and name != "v(vout)"}
 
     def measure(precharge):
-        """Hold the store at the precharge and return the mean current it takes over the last cycles."""
+        """Hold the store at the precharge until the mean current it takes over the last cycles agrees with
+        the cycles before, continuing from the window means of the run before. Returns the trial."""
         number = len(trials) + 1
-        levels = harvest.stage_levels(precharge, resolved=False)
-        del levels["vout"]
-        netlist, analysis = harvest.macro_deck("rf trial", header, levels, saves, stop, rf_on=rf_on, hold=precharge)
-        netlist += f"\n.nodeset v(xdut.ok)={precharge:.6f}"
-        waves, _ = harvest.run_spice(netlist, folder, f"trial{number}", analysis, fixes)
-        harvest.check_start(waves, max(precharge, reference))
-        current = harvest.average(waves["time"], waves["i(vhold)"], start, stop)
+        levels = start_levels(precharge)
+        for segment in range(EXTENSIONS + 1):
+            cycles = CYCLES if segment == 0 else EXTEND_CYCLES
+            stop = cycles * period
+            netlist, analysis = harvest.macro_deck("rf trial", header, levels, saves, stop, rf_on=rf_on, hold=precharge,
+                                                   carrier=options.carrier)
+            netlist += f"\n.nodeset v(xdut.ok)={precharge:.6f}"
+            waves, _ = harvest.run_spice(netlist, folder, f"trial{number}_{segment}", analysis, fixes)
+            harvest.check_start(waves, max(precharge, reference))
+            earlier = harvest.average(waves["time"], waves["i(vhold)"], stop - 2 * AVERAGED * period, stop - AVERAGED * period)
+            current = harvest.average(waves["time"], waves["i(vhold)"], stop - AVERAGED * period, stop)
+            print(f"trial {number}.{segment}: store held at {precharge:.9f} V takes {current:+.4g} A "
+                  f"(the cycles before {earlier:+.4g} A)", file=sys.stderr, flush=True)
+            levels = window_means(waves, stop)
+            if abs(current - earlier) <= allowed(precharge):
+                break
+        else:
+            return None
+
         # Read the load with the same operating point as the load curve, so that the two agree
-        trials.append((precharge, current, current + demand([precharge])[0], waves))
-        print(f"trial {number}: store held at {precharge:.9f} V takes {current:+.4g} A", file=sys.stderr, flush=True)
-        return current
+        trial = {"volts": precharge, "surplus": current, "supplied": current + demand([precharge])[0],
+                 "waves": waves, "stop": stop, "means": levels}
+        trials.append(trial)
+        return trial
 
-    # Trial at the guess, then step on the rectifier's current against the load curve
-    measure(first)
-    while abs(trials[-1][1]) > FINISH * allowed(trials[-1][0]) and len(trials) < RUNS:
-        readings = sorted(((precharge, supplied) for precharge, _, supplied, _ in trials),
-                          key=lambda reading: abs(reading[0] - trials[-1][0]))[:2]
-        guess = harvest.zoom(lambda volts: [supply - drawn for supply, drawn in
-                                            zip(harvest.supply_line(readings, volts), demand(volts))], LOW_VOLTS, HIGH_VOLTS)
-        if guess is None or any(abs(guess - precharge) < 1e-9 for precharge, *_ in trials):
-            print("the rectifier's current meets the load curve nowhere new", file=sys.stderr)
+    # Trial at the guess, then bracket the balance and close in on it
+    while len(trials) < RUNS:
+        if not trials:
+            guess = first
+        else:
+            readings = [(trial["volts"], trial["surplus"], trial["supplied"]) for trial in trials]
+            guess = harvest.next_precharge(readings, demand, LOW_VOLTS, HIGH_VOLTS)
+            if guess is None:
+                tried = ", ".join(f"{trial['volts']:.4f} V ({trial['surplus']:+.3g} A)" for trial in trials)
+                print(f"no balance between {LOW_VOLTS} and {HIGH_VOLTS} V: the store takes {tried}, "
+                      "so no figure is printed", file=sys.stderr)
+                return 0
+            if any(abs(guess - trial["volts"]) < 1e-9 for trial in trials):
+                print("the search repeats a trial", file=sys.stderr)
+                break
+        if measure(guess) is None:
+            print(f"the trial at {guess:.6f} V has not settled within {CYCLES + EXTENSIONS * EXTEND_CYCLES} cycles, "
+                  "so no figure is printed", file=sys.stderr)
+            return 0
+        if abs(trials[-1]["surplus"]) <= FINISH * allowed(trials[-1]["volts"]):
             break
-        measure(guess)
 
-    good = [trial for trial in trials if abs(trial[1]) <= allowed(trial[0])]
+    good = [trial for trial in trials if abs(trial["surplus"]) <= allowed(trial["volts"])]
     if not good:
-        print(f"no balance within {TOLERANCE:.0%} of the load current in {len(trials)} runs, so no figure is printed",
+        print(f"no balance within {TOLERANCE:.0%} of the load current in {len(trials)} trials, so no figure is printed",
               file=sys.stderr)
         return 0
 
     # Report the balanced run, counting the held store's current as its energy change
-    precharge, current, _, waves = min(good, key=lambda trial: abs(trial[1]))
+    best = min(good, key=lambda trial: abs(trial["surplus"]))
+    waves, stop = best["waves"], best["stop"]
+    start = stop - AVERAGED * period
     time, vout = waves["time"], waves["v(vout)"]
-    delivered = harvest.delivered_watts(time, vout, start, stop, rload, iload) + precharge * current
+    delivered = harvest.delivered_watts(time, vout, start, stop, rload, iload) + best["volts"] * best["surplus"]
     stress, device = harvest.vpair_max(devices, waves, start, stop)
-    print(f"balanced at {precharge:.6f} V after {len(trials)} runs; largest terminal pair on {device}", file=sys.stderr)
+    print(f"balanced at {best['volts']:.6f} V after {len(trials)} trials; largest terminal pair on {device}", file=sys.stderr)
     print(f"pce_pct = {100 * delivered / available:.4f}")
     print(f"vout_v = {harvest.average(time, vout, start, stop):.5f}")
     print(f"pg_high = {int(harvest.pg_high(waves))}")
     print(f"vpair_max_v = {stress:.5f}")
+
+    # Let the store run free from the balanced state, a check of the method
+    if options.free:
+        levels = dict(best["means"], vout=best["volts"])
+        netlist, analysis = harvest.macro_deck("free run", header, levels, [".save v(vout) v(pg)"], options.free,
+                                               rf_on=rf_on, carrier=options.carrier, points_per_cycle=20)
+        netlist += f"\n.nodeset v(xdut.ok)={best['volts']:.6f}"
+        free = harvest.run_spice(netlist, folder, "free", analysis, fixes)[0]
+        ends = free["time"][-1]
+        for share in (0.1, 0.3, 1.0):
+            at = share * ends
+            level = harvest.average(free["time"], free["v(vout)"], at - AVERAGED * period, at)
+            print(f"free run: VOUT {level:.5f} V at {at * 1e6:.2f} us", file=sys.stderr)
+        print(f"vout_free_v = {harvest.average(free['time'], free['v(vout)'], ends - AVERAGED * period, ends):.5f}")
     return 0
 
 

@@ -49,15 +49,15 @@ def match_text(l_total, c_shunt):
 * Antenna and L-match for the RF benches
 * Tuned once at tt, -10 dBm and 33 kohm, then held at every corner. The tuning
 * run holds the rectifier alone, because the limiter and monitor add under 1 uA at 1 V.
-* A bench that sets rf_on or rf_delay must do so after this include, since the later .param wins.
-.param rf_on=1 rf_delay=0
+* A bench that sets rf_on, rf_delay or carrier_hz must do so after this include, since the later .param wins.
+.param rf_on=1 rf_delay=0 carrier_hz={FREQUENCY:g}
 
 .subckt antenna_match RFP RFN VSS
 .param vs_peak={{sqrt(8*{ANTENNA_OHM:g}*1e-3*pow(10, prf_dbm/10))}}
 
 * balanced antenna, half the open-circuit amplitude on each leg
-VANTP ANTP VSS SIN(0 {{rf_on*vs_peak/2}} {FREQUENCY / 1e6:g}meg {{rf_delay}})
-VANTN ANTN VSS SIN(0 {{-rf_on*vs_peak/2}} {FREQUENCY / 1e6:g}meg {{rf_delay}})
+VANTP ANTP VSS SIN(0 {{rf_on*vs_peak/2}} {{carrier_hz}} {{rf_delay}})
+VANTN ANTN VSS SIN(0 {{-rf_on*vs_peak/2}} {{carrier_hz}} {{rf_delay}})
 RANTP ANTP LEGP {ANTENNA_OHM / 2:g}
 RANTN ANTN LEGN {ANTENNA_OHM / 2:g}
 

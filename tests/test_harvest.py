@@ -1,5 +1,6 @@
 """Harvester bench measurements"""
 
+import math
 import sys
 from pathlib import Path
 
@@ -197,3 +198,105 @@ def test_pg_high_reads_pg_against_half_of_vout():
     assert not harvest.pg_high(waves)
     with pytest.raises(KeyError):
         harvest.pg_high({"v(vout)": np.array([1.2, 1.2])})
+
+
+def run_search(supply, demand, first, runs=6, low=0.05, high=2.0, tolerance=0.25e-2):
+    """Trials of the rf search on a synthetic rectifier: returns the voltages tried and the last reading."""
+    readings = []
+    volts = first
+    for _ in range(runs):
+        surplus = supply(volts) - demand([volts])[0]
+        readings.append((volts, surplus, supply(volts)))
+        if abs(surplus) <= tolerance * demand([volts])[0]:
+            break
+        volts = harvest.next_precharge(readings, demand, low, high)
+        if volts is None:
+            break
+    return [reading[0] for reading in readings], readings[-1], volts
+
+
+def load_of(amperes, ohms=1e12):
+    return lambda volts: [amperes + volt / ohms for volt in volts]
+
+
+def test_search_finds_a_balance_far_below_the_first_trial():
+    def supply(volts):
+        return 8e-6 * (1 - volts / 0.5)
+
+    tried, last, _ = run_search(supply, load_of(3e-6), 1.235)
+    assert last[0] == pytest.approx(0.3125, abs=1e-4)
+    assert len(tried) <= 4
+    assert tried[1] < 0.3125 < tried[0]
+
+
+def test_search_finds_a_curved_supply_within_six_trials():
+    def supply(volts):
+        return 12e-6 * math.exp(-volts / 0.4) - 0.5e-6
+
+    tried, last, _ = run_search(supply, load_of(3e-6), 1.235)
+    expected = -0.4 * math.log(3.5 / 12)
+    assert abs(last[1]) <= 0.25e-2 * 3e-6
+    assert last[0] == pytest.approx(expected, abs=2e-3)
+
+
+def test_search_finds_a_balance_above_at_the_limiter_knee():
+    def demand(volts):
+        return [20e-6 + 1e-9 * math.exp((volt - 1.23) / 0.005) for volt in volts]
+
+    def supply(volts):
+        return 300e-6 * (1 - volts / 3)
+
+    _, last, _ = run_search(supply, demand, 1.0)
+    balance = 1.23 + 0.005 * math.log((300e-6 * (1 - last[0] / 3) - 20e-6) / 1e-9)
+    assert last[0] == pytest.approx(balance, abs=1e-4)
+    assert last[0] > 1.25
+
+
+def test_search_says_where_no_balance_exists():
+    def supply(volts):
+        return 2e-6 * (1 - volts)
+
+    tried, last, volts = run_search(supply, load_of(3e-6), 1.235)
+    assert volts is None
+    assert tried[-1] == pytest.approx(0.05)
+    assert last[1] < 0
+
+
+def test_next_precharge_takes_readings_in_either_order():
+    readings = [(0.4, 1e-6, 4e-6), (0.8, -1e-6, 2.2e-6)]
+    forward = harvest.next_precharge(readings, load_of(3e-6), 0.05, 2.0)
+    backward = harvest.next_precharge(readings[::-1], load_of(3e-6), 0.05, 2.0)
+    assert forward == pytest.approx(backward)
+    assert forward == pytest.approx(0.4 + 0.4 * 1 / 1.8, abs=1e-4)
+
+
+def test_next_precharge_refuses_garbled_readings():
+    with pytest.raises(harvest.BenchError, match="needs a reading"):
+        harvest.next_precharge([], load_of(3e-6), 0.05, 2.0)
+    with pytest.raises(harvest.BenchError, match="gains current at 0.9"):
+        harvest.next_precharge([(0.9, 1e-6, 4e-6), (0.5, -1e-6, 2e-6)], load_of(3e-6), 0.05, 2.0)
+
+
+@pytest.mark.parametrize("carrier", [902e6, 915e6, 928e6])
+def test_window_takes_a_run_a_rounding_error_short(carrier):
+    stop = 300 / carrier
+    time = np.linspace(0, stop * (1 - 1e-13), 3001)
+    ramp = time / stop
+    assert harvest.average(time, ramp, 200 / carrier, stop) == pytest.approx(5 / 6, rel=1e-6)
+
+
+def test_window_refuses_a_run_a_cycle_short():
+    carrier = 902e6
+    time = np.linspace(0, 299 / carrier, 3001)
+    with pytest.raises(harvest.BenchError, match="outside the run"):
+        harvest.average(time, time, 200 / carrier, 300 / carrier)
+
+
+@pytest.mark.parametrize("carrier", [902e6, 915e6, 928e6])
+def test_macro_deck_runs_whole_cycles_of_its_carrier(carrier):
+    netlist, analysis = harvest.macro_deck("test", "", {}, [], 300 / carrier, carrier=carrier)
+    words = analysis.split()
+    assert words[0] == "tran"
+    assert float(words[2]) == pytest.approx(300 / carrier, rel=1e-11)
+    assert float(words[1]) == pytest.approx(1 / carrier / 40, rel=1e-5)
+    assert f"carrier_hz={carrier:.9g}" in netlist
