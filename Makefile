@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG = signoff/hilwatt.toml
 SIM = signoff sim $(CONFIG)
 
-.PHONY: setup test rf signoff match layout pictures review-r1 review-r6 review-r8
+.PHONY: setup test rf signoff match layout pictures crossings review-r1 review-r6 review-r8
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
@@ -52,3 +52,18 @@ review-r6: setup
 review-r8: setup
 	$(SIM) wake --corner tt -D wake_options=--settle=20e-6 --out $(REVIEW)/r8_settle -j 1
 	$(SIM) rf --corner tt $(ZERO) --out $(REVIEW)/r8_search -j 1
+
+# Each block's shortest testbench at the crossings of the specification's ranges, once, outside CI
+CROSSINGS = ss_hot ff_cold ss_lowrc ff_hot_low
+SHORT = leak iq pg loop start limiter_dc limreg dropout
+
+crossings: setup
+	mkdir -p build/crossings
+	for corner in $(CROSSINGS); do \
+	    signoff sim benches/crossings.toml $(SHORT) --corner $$corner --samples 0 --out build/crossings/$$corner -j 2 \
+	        | tee build/crossings/$$corner.txt; \
+	    signoff sim benches/crossings.toml rf --corner $$corner $(MINUS10) --samples 0 --out build/crossings/$$corner-rf -j 1 \
+	        | tee -a build/crossings/$$corner.txt; \
+	    signoff sim benches/crossings.toml wake --corner $$corner --samples 0 --out build/crossings/$$corner-wake -j 1 \
+	        | tee -a build/crossings/$$corner.txt; \
+	done
