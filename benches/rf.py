@@ -11,6 +11,7 @@ import harvest
 
 CYCLES, AVERAGED, RUNS = 300, 100, 6
 EXTEND_CYCLES, EXTENSIONS = 600, 4
+SCALED_RANGE = 1.5
 LOW_VOLTS, HIGH_VOLTS = 0.05, 2.0
 BALANCE_VOLTS = 1.235
 TOLERANCE, FINISH = 0.01, 0.25
@@ -68,12 +69,13 @@ def main():
 
         Each stage's A and B settle well away from their midpoint at weak drive (about 80 % of the
         stage voltage at ss_cold, -14 dBm), over hundreds of cycles, so a scaled settled state
-        shortens every trial after the first."""
-        if not trials:
+        shortens the trials near the balance. It is taken only within a factor of 1.5, because
+        at a store of a few tens of millivolts A and B sit far above it."""
+        nearest = min(trials, key=lambda trial: abs(math.log(trial["volts"] / precharge)), default=None)
+        if nearest is None or not 1 / SCALED_RANGE <= precharge / nearest["volts"] <= SCALED_RANGE:
             levels = harvest.stage_levels(precharge, resolved=False)
             del levels["vout"]
             return levels
-        nearest = min(trials, key=lambda trial: abs(trial["volts"] - precharge))
         scale = precharge / nearest["volts"]
         return {node: volts * scale for node, volts in nearest["means"].items() if node.startswith("xdut.xrect.")}
 
