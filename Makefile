@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG = signoff/hilwatt.toml
 SIM = signoff sim $(CONFIG)
 
-.PHONY: setup test rf signoff match layout pictures crossings review-r1 review-r6 review-r8
+.PHONY: setup test rf signoff match layout pictures crossings weak-margin review-r1 review-r6 review-r8 review-e2 review-e3 review-e7
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
@@ -66,4 +66,25 @@ crossings: setup
 	        | tee -a build/crossings/$$corner.txt; \
 	    signoff sim benches/crossings.toml wake --corner $$corner --samples 0 --out build/crossings/$$corner-wake -j 1 \
 	        | tee -a build/crossings/$$corner.txt; \
+	done
+
+# Checks of the third review's findings (one run folder each)
+WEAK = --at rload=1e12 --at iload=3e-6
+
+review-e2: setup
+	$(SIM) rf --corner ss_cold --at prf_dbm=-14 $(WEAK) -D rf_options=--free=30e-6 --samples 0 --out $(REVIEW)/e2_free_ss_cold -j 1
+	$(SIM) rf --corner tt --at prf_dbm=-16 $(WEAK) --samples 0 --out $(REVIEW)/e2_tt_m16 -j 1
+	$(SIM) rf --corner ss_cold --at prf_dbm=-16 $(WEAK) --samples 0 --out $(REVIEW)/e2_ss_cold_m16 -j 1
+
+review-e3: setup
+	$(SIM) rf --corner tt $(MINUS10) -D rf_options=--carrier=902e6 --samples 0 --out $(REVIEW)/e3_902 -j 1
+	$(SIM) rf --corner tt $(MINUS10) -D rf_options=--carrier=928e6 --samples 0 --out $(REVIEW)/e3_928 -j 1
+
+review-e7: setup
+	$(SIM) limstep --samples 0 --out $(REVIEW)/e7_limstep -j 3
+
+# Weak rows one and two decibels below their point, at every corner
+weak-margin: setup
+	for power in -15 -16 -17; do \
+	    $(SIM) rf --at prf_dbm=$$power $(WEAK) --samples 0 --out build/weak/m$$power -j 3; \
 	done
