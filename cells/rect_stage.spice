@@ -22,14 +22,4 @@ XMPB B A VHI VHI sky130_fd_pr__pfet_01v8_lvt W=16 L=0.6 nf=4 ad=2.32 as=3.48 pd=
 * hold, 0.87 pF for about 20 mV ripple at 35 uA
 XCH VHI VLO sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 
-* bottom-plate parasitics, 12.4 aF/um2 and 41 aF/um
-CBOT_A RFP VSS 12f
-CBOT_B RFN VSS 12f
-CBOT_HOLD VLO VSS 10f
-
-* estimated wire loads
-CWIRE_A A VSS 5f
-CWIRE_B B VSS 5f
-CWIRE_VLO VLO VSS 6f
-CWIRE_VHI VHI VSS 6f
 .ends rect_stage

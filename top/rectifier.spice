@@ -17,9 +17,9 @@ XW3 V2 VOUT VSS stage_wells
 * microamp currents on VLO and VHI. Benches set rs=0 on both models with altermod.
 .subckt stage_wells VLO VHI VSS
 
-* isolated p-well under the NMOS pair and its tap, about 25 fF + 12 fF at 0 V
-XDPW VLO VHI sky130_fd_pr__model__parasitic__diode_pw2dn area=64 perim=32
+* isolated p-well under the NMOS pair and its tap, as drawn (10.74 x 7.93 um)
+XDPW VLO VHI sky130_fd_pr__model__parasitic__diode_pw2dn area=85.22 perim=37.35
 
-* deep n-well under both pairs, about 15 fF + 49 fF at 0 V
-XDSUB VSS VHI sky130_fd_pr__model__parasitic__diode_ps2dn area=200 perim=60
+* deep n-well under both pairs, as drawn (12.80 x 14.06 um)
+XDSUB VSS VHI sky130_fd_pr__model__parasitic__diode_ps2dn area=180.03 perim=53.73
 .ends stage_wells
