@@ -18,8 +18,9 @@ rf: setup
 signoff: setup
 	signoff run $(CONFIG)
 
-match:
-	$(PYTHON) benches/tune_match.py
+match: build/layout/rect_stage.mag
+	signoff extract signoff/rect_stage.toml rect_stage
+	$(PYTHON) benches/tune_match.py build/extracted/rect_stage.spice
 
 # Drawn blocks, written by their Magic scripts under build/layout
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
