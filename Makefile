@@ -28,6 +28,10 @@ DRAWN = rect_stage shunt
 
 layout: $(DRAWN:%=build/layout/%.mag)
 
+pictures: layout
+	for cell in $(DRAWN); do signoff extract signoff/$$cell.toml $$cell; done
+	$(PYTHON_EXE) layout/pictures.py $(DRAWN)
+
 build/layout/%.mag: layout/%.tcl
 	mkdir -p build/layout
 	cd build/layout && $(MAGIC) $(CURDIR)/layout/$*.tcl </dev/null
