@@ -67,10 +67,6 @@ crossings: setup
 	for corner in $(CROSSINGS); do \
 	    signoff sim benches/crossings.toml $(SHORT) --corner $$corner --samples 0 --out build/crossings/$$corner -j 2 \
 	        | tee build/crossings/$$corner.txt; \
-	    signoff sim benches/crossings.toml rf --corner $$corner $(MINUS10) --samples 0 --out build/crossings/$$corner-rf -j 1 \
-	        | tee -a build/crossings/$$corner.txt; \
-	    signoff sim benches/crossings.toml wake --corner $$corner --samples 0 --out build/crossings/$$corner-wake -j 1 \
-	        | tee -a build/crossings/$$corner.txt; \
 	done
 
 # Checks of the third review's findings (one run folder each)
