@@ -12,10 +12,10 @@ setup:
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-rf: setup
+rf: setup layout
 	$(SIM) rf --corner tt --at prf_dbm=-10 --at rload=33000 --at iload=0
 
-signoff: setup
+signoff: setup layout
 	signoff run $(CONFIG)
 
 match: build/layout/rect_stage.mag
@@ -42,7 +42,7 @@ MINUS10 = --at prf_dbm=-10 --at rload=33000 --at iload=0
 MINUS14 = --at prf_dbm=-14 --at rload=1e12 --at iload=3e-6
 ZERO = --at prf_dbm=0 --at rload=1e12 --at iload=20e-6
 
-review-r1: setup
+review-r1: setup layout
 	$(SIM) rf --corner tt $(MINUS10) -D rf_options=--rf-off --out $(REVIEW)/r1_off_m10 -j 1
 	$(SIM) rf --corner tt $(MINUS14) -D rf_options=--rf-off --out $(REVIEW)/r1_off_m14 -j 1
 	$(SIM) rf --corner tt $(MINUS10) -D rf_options=--start=1.0 --out $(REVIEW)/r1_start_m10_1.0 -j 1
@@ -50,11 +50,11 @@ review-r1: setup
 	$(SIM) rf --corner tt $(ZERO) -D rf_options=--start=1.18 --out $(REVIEW)/r1_start_0_1.18 -j 1
 	$(SIM) rf --corner tt $(ZERO) -D rf_options=--start=1.28 --out $(REVIEW)/r1_start_0_1.28 -j 1
 
-review-r6: setup
+review-r6: setup layout
 	$(SIM) leak_op --corner tt --at temp=85 --out $(REVIEW)/r6_plain_op -j 1
 	$(SIM) leak --corner tt --at temp=85 --out $(REVIEW)/r6_resolved -j 1
 
-review-r8: setup
+review-r8: setup layout
 	$(SIM) wake --corner tt -D wake_options=--settle=20e-6 --out $(REVIEW)/r8_settle -j 1
 	$(SIM) rf --corner tt $(ZERO) --out $(REVIEW)/r8_search -j 1
 
@@ -62,7 +62,7 @@ review-r8: setup
 CROSSINGS = ss_hot ff_cold ss_lowrc ff_hot_low
 SHORT = leak iq pg loop start limiter_dc limreg dropout
 
-crossings: setup
+crossings: setup layout
 	mkdir -p build/crossings
 	for corner in $(CROSSINGS); do \
 	    signoff sim benches/crossings.toml $(SHORT) --corner $$corner --samples 0 --out build/crossings/$$corner -j 2 \
@@ -72,20 +72,20 @@ crossings: setup
 # Checks of the third review's findings (one run folder each)
 WEAK = --at rload=1e12 --at iload=3e-6
 
-review-e2: setup
+review-e2: setup layout
 	$(SIM) rf --corner ss_cold --at prf_dbm=-14 $(WEAK) -D rf_options=--free=30e-6 --samples 0 --out $(REVIEW)/e2_free_ss_cold -j 1
 	$(SIM) rf --corner tt --at prf_dbm=-16 $(WEAK) --samples 0 --out $(REVIEW)/e2_tt_m16 -j 1
 	$(SIM) rf --corner ss_cold --at prf_dbm=-16 $(WEAK) --samples 0 --out $(REVIEW)/e2_ss_cold_m16 -j 1
 
-review-e3: setup
+review-e3: setup layout
 	$(SIM) rf --corner tt $(MINUS10) -D rf_options=--carrier=902e6 --samples 0 --out $(REVIEW)/e3_902 -j 1
 	$(SIM) rf --corner tt $(MINUS10) -D rf_options=--carrier=928e6 --samples 0 --out $(REVIEW)/e3_928 -j 1
 
-review-e7: setup
+review-e7: setup layout
 	$(SIM) limstep --samples 0 --out $(REVIEW)/e7_limstep -j 3
 
 # Weak rows one and two decibels below their point, at every corner
-weak-margin: setup
+weak-margin: setup layout
 	for power in -15 -16 -17; do \
 	    $(SIM) rf --at prf_dbm=$$power $(WEAK) --samples 0 --out build/weak/m$$power -j 3; \
 	done

@@ -52,39 +52,48 @@ Every figure below is from the schematic (no block is drawn yet), from the CI ru
 | --- | --- | --- |
 | RFP, RFN | input | differential RF from the L-match, no DC path on chip |
 | VOUT | output | rectified and limited store, 1.23 V nominal, 100 pF off-chip |
-| PG | output | power-good in the VOUT domain, high above 1.10 V, low again below 1.02 V |
+| PG | output | power-good in the VOUT domain, high above 1.10 V, low again below 1.02 V (static thresholds) |
 | VREF | input | 0.6 V reference, driven through 10 kohm |
 | VSS | ground | ground and substrate |
 
+## Layout
+
+The rectifier stage and the shunt device are drawn in Magic from the kit's device generators (`layout/rect_stage.tcl`, `layout/shunt.tcl`), and both pass DRC and netgen LVS in their own sign-off configurations. Every testbench that holds them simulates their extracted netlists, and the other blocks are still schematics with estimated wire loads. The stage's deep n-well and p-well junctions, which Magic does not extract, stay in the rectifier parent with the drawn areas. The document "Layout" gives the parasitics of every drawn net.
+
+| Rectifier stage (71.5 by 51.1 um) | Shunt (21.8 by 7.0 um) |
+| --- | --- |
+| ![rectifier stage](doc/pictures/rect_stage.png) | ![shunt](doc/pictures/shunt.png) |
+
 ## Getting started
 
-The project needs the sign-off tool `signoff`, ngspice 45, the sky130A kit under `$PDK_ROOT`, Python 3 with NumPy, and pytest. On a machine of the project's kind every tool but pytest is already installed. The sign-off verdict of `signoff run` is its last line, and only SIGNOFF PASS is signed off.
+The project needs the sign-off tool `signoff`, ngspice 45, Magic, the sky130A kit under `$PDK_ROOT`, Python 3 with NumPy, and pytest. On a machine of the project's kind every tool but pytest is already installed. The sign-off verdict of `signoff run` is its last line, and only SIGNOFF PASS is signed off.
 
-Two commands set up and run everything on a fresh machine. The first runs the main job, the rf testbench at typical, -10 dBm and 33 kohm. The second runs the tests.
+Two commands set up and run everything on a fresh machine. The first draws the layouts and runs the main job, the rf testbench at typical, -10 dBm and 33 kohm. The second runs the tests.
 
 ```
 make rf
 make test
 ```
 
-`make signoff` runs the whole sign-off, and `.ci/run` does what CI does: it installs the packages, runs `make test` and `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. One whole CI run in a clean clone with an empty HOME took 1328 s (22.1 minutes) on 8 cores, 1318 s of it in `signoff run`. The checks of the design review's methods are `make review-r1`, `make review-r6` and `make review-r8`, recorded in the Design review.
+`make signoff` runs the whole sign-off, and `.ci/run` does what CI does: it installs the packages, runs `make test`, draws the layouts with `make layout`, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. One whole CI run in a clean clone with an empty HOME took 1328 s (22.1 minutes) on 8 cores, 1318 s of it in `signoff run`. The checks of the design review are `make review-r1`, `make review-r6`, `make review-r8`, `make review-e2`, `make review-e3` and `make review-e7`, recorded in the Design review. `make crossings` runs the blocks' short testbenches at the crossings of the specification's ranges, recorded in "Crossings", `make weak-margin` runs the weak rows below their input power, and `make match` tunes the match again on the extracted stage.
 
 ## Layout of the repository
 
 | Folder | Contents |
 | --- | --- |
 | `cells/` | one hand-written SPICE subcircuit for each leaf block |
+| `layout/` | the Magic scripts of the drawn blocks and the picture script |
 | `top/` | the parent netlists `rectifier`, `limiter` and `hilwatt`, which the testbenches include |
 | `benches/` | ngspice testbenches, the Python command testbenches `rf.py` and `wake.py` with their shared `harvest.py`, and the match (`match.spice`, written by `tune_match.py`) |
 | `signoff/` | the sign-off configuration, the locked limits and the list of open items |
-| `tests/` | pytest tests of the testbenches' own measurements |
-| `doc/` | the design review, the match tuning record and a note for each design failure |
+| `tests/` | pytest tests of the testbenches' own measurements, and the planted faults in `tests/faults/` |
+| `doc/` | the design review, the layout, the match tuning record, the crossings and a note for each design failure |
 
 ## Testbenches
 
 | Testbench | What it runs | Figures |
 | --- | --- | --- |
-| `rf` | the macro behind the antenna and match. Each trial holds VOUT at a precharge through a bench source (V1 and V2 at thirds, limiter and monitor from their DC state), runs 300 RF cycles and reads the source's mean current over the last 100, which is the current a free store would take there. The next precharge is where the trials' current meets the current that load, limiter, monitor and bias draw with RF off, from operating points. The search stops below 1 % of the load current within six trials, or prints nothing. PCE counts the held store's current as its energy change. | `pce_pct`, `vout_v`, `pg_high`, `vpair_max_v` |
+| `rf` | the macro behind the antenna and match. Each trial holds VOUT at a precharge through a bench source and reads the source's mean current over the last 100 of 300 RF cycles, which is the current a free store would take there. A trial continues from its own window means until its last two 100-cycle windows agree within 1 % of the load current, or prints nothing. The first trial starts V1 and V2 at thirds, and later ones start from the nearest settled trial, scaled. The search brackets the balance against the current that load, limiter, monitor and bias draw with RF off (from operating points), stops below 1 % of the load current within six trials, and prints nothing otherwise, saying so where the store loses current even at 0.05 V. PCE counts the held store's current as its energy change. `--carrier` sets the RF frequency. | `pce_pct`, `vout_v`, `pg_high`, `vpair_max_v` |
 | `wake` | the macro at 0 dBm and 20 uA: 10 us from an empty store, RF returning onto a store resting at 1.2 V, and RF returning after the load has let the store sag to 0.1, 0.5 and 0.9 V | `awake`, `vpair_max_v` |
 | `leak` | chain, shunt and clamp from a 1.2 V store with RF off, every stage started resolved, after a 50 us settling transient | `ileak_na` |
 | `iq` | limiter, monitor and bias at VOUT = 1.0 V, from a transient | `iq_ua` |
@@ -92,6 +101,10 @@ make test
 | `loop` | limiter loop gain by double injection at the shunt gate, at 1 uA, 60 uA and full load | `pm_deg` |
 | `start` | the bias on 1 us and 1 ms ramps from zero and after sags to 0.1 to 0.9 V | `ibias_ratio` |
 | `limiter_dc`, `limreg` | the limiter's knee and full-load balance, and its settled VOUT at full load | `ishunt_120_na`, `vout_full_v`, `vout_v` |
+| `dropout` | the macro with RF removed from a resting 1.23 V store, 20 uA discharging it to 0.6 V | `vout_pg_fall_v` (printed only when PG falls exactly once) |
+| `limstep` | the limiter and bias on a 200 kohm stand-in for the rectifier at -14 dBm with 2 uA of excess, rising through the balance | `peak_v`, `above_us` (no row) |
+| `stage_leak` (stage configuration) | one extracted stage at 0.4 V, RF pins at ground, resolved start, 85 C | `ileak_na` |
+| `shunt_iv` (shunt configuration) | the extracted shunt with D at 1.23 V and the gate at 0.8117 V | `id_ma` |
 
 `vpair_max_v` is the largest voltage between any two terminals of any kit device of the macro over the measured window. The RF testbenches take their device list from the netlists that signoff hands them.
 
