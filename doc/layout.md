@@ -10,6 +10,8 @@ The stage is symmetric about the vertical axis between its A half (left) and its
 
 Magic's sky130 extraction gives no junction device for the deep n-well or the isolated p-well, so both junctions stay in the rectifier parent (`stage_wells` in `top/rectifier.spice`) with the drawn areas: the p-well is 10.74 by 7.93 um (85.22 um2, 37.35 um) and the deep n-well 12.80 by 14.06 um (180.03 um2, 53.73 um).
 
+Note that the extraction also carries the deep n-well's own capacitance to the substrate (about 21.6 fF of the 28.9 fF from VHI to VSS), which the junction diode in `stage_wells` models again. It is counted twice in the macro's testbenches, on VHI, a DC node.
+
 The extracted wiring capacitance of each net (`signoff extract signoff/rect_stage.toml rect_stage`) is given below. A and B are equal within 0.3 %.
 
 | Net | To VSS | To VHI | To VLO | A to B | Total, without the coupling capacitor's fringe |
