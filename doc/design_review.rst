@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, and a second review of the plan and the specification followed. Each finding below gives the failing case, its severity, the fix taken and the testbench or run that covers it, with its result. Every figure is from the schematic (no block is drawn yet), and the corner is named with each. Figures of rows come from the CI run of ``signoff run signoff/hilwatt.toml``; the others name their ``make`` target.
+The plan was reviewed before any circuit was designed, and a second review of the plan and the specification followed. Each finding below gives the failing case, its severity, the fix taken and the testbench or run that covers it, with its result. The figures of the first and second reviews are from the schematic, before any block was drawn, and the corner is named with each. The README's table of results gives the current figures. Figures of rows come from the CI run of ``signoff run signoff/hilwatt.toml``; the others name their ``make`` target.
 
 First review
 ------------

@@ -18,33 +18,38 @@ The rectifier is three cross-coupled differential-drive stages (Wong and Chen, *
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), from the CI run of `signoff run signoff/hilwatt.toml` (`.ci/run`) over the corners tt (27 C), ss_cold (ss, -40 C, high R and C) and ff_hot (ff, 85 C, low R and C). The worst figure is given with the corner that made it. The run ends SIGNOFF OPEN, with one row pending.
+Every figure below is from the CI run of `signoff run signoff/hilwatt.toml` (`.ci/run` in a clean clone) over the corners tt (27 C), ss_cold (ss, -40 C, high R and C) and ff_hot (ff, 85 C, low R and C). The rectifier stage and the shunt are simulated from their extracted layouts wherever a testbench holds them, and the other blocks are schematics with estimated wire loads. The source column says which. The worst figure is given with the corner that made it. The run ends SIGNOFF OPEN, with two rows pending.
 
-| Row | What | Limit | Worst figure | Corner | Status |
-| --- | --- | --- | --- | --- | --- |
-| `pce` | PCE at -10 dBm into 33 kohm | at least 25 % | 31.0 % | ss_cold | met |
-| `pce_stretch` | PCE at -10 dBm into 33 kohm, typical (stretch) | at least 38 % | 44.3 % | tt | met |
-| `weak_vout` | Output at -14 dBm, 3 uA | at least 1.16 V | 1.212 V | ss_cold | met |
-| `weak_pg` | Power-good at -14 dBm, 3 uA | high | high | every corner | met |
-| `regulation` | Output from -6 to 0 dBm at 20 uA | 1.14 to 1.26 V | 1.2344 V | ss_cold, 0 dBm | met |
-| `stress` | Largest terminal pair, -6 to 0 dBm at 20 uA | at most 1.95 V | 1.307 V | ss_cold, 0 dBm | met |
-| `function_tt` | Wakes at 0 dBm, 20 uA, typical | awake | awake | tt | met |
-| `function` | Wakes at 0 dBm, 20 uA | awake | awake | every corner | met |
-| `wake_stress` | Largest terminal pair while waking | at most 1.95 V | 1.861 V | ss_cold | met |
-| `leakage` | Reverse leakage from 1.2 V, RF off, 85 C | at most 200 nA | 97.9 nA | ff_hot | met |
-| `leakage_mismatch` | The same, 20 mismatch samples | at most 200 nA | 42.1 nA | tt | met |
-| `iq` | Limiter and monitor quiescent current at 1.0 V | at most 2 uA | 0.80 uA | tt | met |
-| `pg_rise` | Power-good rising threshold | 1.04 to 1.16 V | 1.1025 V | ff_hot | met |
-| `pg_rise_mismatch` | The same, 30 mismatch samples | 1.04 to 1.16 V | 1.0919 to 1.1125 V | tt | met |
-| `pg_hyst` | Power-good hysteresis | at least 50 mV | 80.4 mV | ff_hot | met |
-| `pg_hyst_mismatch` | The same, 30 mismatch samples | at least 50 mV | 78.7 mV | tt | met |
-| `loop_stability` | Limiter phase margin, worst of three points | at least 45 deg | 57.1 deg | ff_hot | met |
-| `startup` | Bias current after ramps and sags over its started value | at least 0.9 | 0.999998 | ff_hot | met |
-| `model_agreement` | Model PCE against the transistors at -14 and -10 dBm | at most 3 pp | none |  | pending: the model is not built yet |
-| `limiter_knee` | Shunt current at VOUT = 1.20 V (project row) | at most 30 nA | 1.45 nA | ff_hot | met |
-| `limiter_knee_mismatch` | The same, 30 mismatch samples (project row) | at most 30 nA | 2.05 nA | ff_hot | met |
-| `limiter_full_load` | VOUT at 0.75 mA shunt current (project row) | at most 1.247 V | 1.2367 V | ss_cold | met |
-| `limiter_load_mismatch` | Settled VOUT at full load, 30 mismatch samples (project row) | 1.14 to 1.26 V | 1.2287 to 1.2426 V | ss_cold | met |
+| Row | What | Limit | Worst figure | Corner | Status | Source |
+| --- | --- | --- | --- | --- | --- | --- |
+| `pce` | PCE at -10 dBm into 33 kohm | at least 25 % | 31.73 % | ss_cold | met | extracted stage and shunt |
+| `pce_stretch` | PCE at -10 dBm into 33 kohm, typical (stretch) | at least 38 % | 44.05 % | tt | met | extracted stage and shunt |
+| `weak_vout` | Output at -14 dBm, 3 uA | at least 1.16 V | 1.2267 V | ff_hot | met | extracted stage and shunt |
+| `weak_pg` | Power-good at -14 dBm, 3 uA | high | high | every corner | met | extracted stage and shunt |
+| `regulation` | Output from -6 to 0 dBm at 20 uA | 1.14 to 1.26 V | 1.2318 V | ss_cold, 0 dBm | met | extracted stage and shunt |
+| `stress` | Largest terminal pair, -6 to 0 dBm at 20 uA | at most 1.95 V | 1.307 V | ss_cold, 0 dBm | met | extracted stage and shunt |
+| `function_tt` | Wakes at 0 dBm, 20 uA, typical | awake | @FTT | tt | @FTTS | extracted stage and shunt |
+| `function` | Wakes at 0 dBm, 20 uA | awake | @F | every corner | @FS | extracted stage and shunt |
+| `wake_stress` | Largest terminal pair while waking | at most 1.95 V | @WS | @WSC | @WSS | extracted stage and shunt |
+| `leakage` | Reverse leakage from 1.2 V, RF off, 85 C | at most 200 nA | 100.6 nA | ff_hot | met | extracted stage and shunt |
+| `leakage_mismatch` | The same, 20 mismatch samples | at most 200 nA | 40.4 nA | tt | met | extracted stage and shunt |
+| `iq` | Limiter and monitor quiescent current at 1.0 V | at most 2 uA | 0.92 uA | tt | met | extracted shunt |
+| `pg_rise` | Power-good rising threshold | 1.04 to 1.16 V | 1.1022 V | ff_hot | met | schematic |
+| `pg_rise_mismatch` | The same, 30 mismatch samples | 1.04 to 1.16 V | 1.0861 to 1.1172 V | tt | met | schematic |
+| `pg_hyst` | Power-good hysteresis | at least 50 mV | 79.9 mV | ff_hot | met | schematic |
+| `pg_hyst_mismatch` | The same, 30 mismatch samples | at least 50 mV | 77.2 mV | tt | met | schematic |
+| `loop_stability` | Limiter phase margin, worst of three points | at least 45 deg | 49.6 deg | ff_hot | met | extracted shunt |
+| `startup` | Bias current after ramps and sags over its started value | at least 0.9 | 0.999998 | ff_hot | met | schematic |
+| `model_agreement` | Model PCE against the transistors at -14 and -10 dBm | at most 3 pp | none |  | pending: the model is not built yet | model |
+| `limiter_knee` | Shunt current at VOUT = 1.20 V (project row) | at most 30 nA | 1.67 nA | ff_hot | met | extracted shunt |
+| `limiter_knee_mismatch` | The same, 30 mismatch samples (project row) | at most 30 nA | 2.11 nA | ff_hot | met | extracted shunt |
+| `limiter_full_load` | VOUT at 0.75 mA shunt current (project row) | at most 1.247 V | 1.2353 V | ss_cold | met | extracted shunt |
+| `limiter_load_mismatch` | Settled VOUT at full load, 30 mismatch samples (project row) | 1.14 to 1.26 V | 1.2309 to 1.2422 V | ss_cold | met | extracted shunt |
+| `pg_dropout` | VOUT at power-good's single fall on RF dropout, 20 uA (project row) | at least 0.95 V | 0.916 V | ss_cold | pending: missed at ss_cold (tt 0.997 V, ff_hot 0.973 V met) | extracted stage and shunt |
+
+The drawn blocks' own rows are in the document "Layout": the stage's reverse current at 85 C (70.46 nA at ff_hot, at most 100 nA) and the shunt's full-load current (0.75018 mA at ss_cold, at least 0.75 mA), both from `signoff run` on `signoff/rect_stage.toml` and `signoff/shunt.toml`, extracted.
+
+The weak rows hold down to these input powers with 3 uA (schematic stage, `signoff sim signoff/hilwatt.toml rf --at prf_dbm=P --at rload=1e12 --at iload=3e-6` before the stage was drawn): tt -15 dBm (1.2298 V, -16 dBm gives 0.979 V), ss_cold -14 dBm (1.2287 V, -15 dBm gives 0.604 V, stalled below the bias start-up), and ff_hot -17 dBm (1.1928 V). On the extracted stage they have not been measured again (`make weak-margin`).
 
 ## Pins
 
