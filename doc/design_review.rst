@@ -87,7 +87,7 @@ Second review
 Third review
 ------------
 
-The third review worked the first cut's own runs over the corners and their crossings. Its figures are from the schematic unless a case says extracted.
+The third review worked the first cut's own runs over the corners and their crossings. Each case names the circuit its figures come from. E4, E5 and E6 are not mended yet and stand on the sign-off's pending list.
 
 .. list-table::
    :header-rows: 1
@@ -102,17 +102,17 @@ The third review worked the first cut's own runs over the corners and their cros
      - The rf testbench prints nothing below about -15 dBm with 3 uA: its first trial sits at 1.235 V and a flat line through one reading meets the load curve nowhere. Its trials are also unsettled at weak drive. At ss_cold, -14 dBm, 3 uA it balanced at 1.212 V, and a free run started there climbed past 1.22 V in 3 us.
      - high
      - Each trial runs until its last two 100-cycle windows agree within 1 % of the load current (up to four more runs of 600 cycles, each from the window means of the run before) and prints nothing otherwise. Later trials start from the nearest settled trial within a factor of 1.5, scaled. The search brackets the balance from a flat line through the reading nearest it, then closes in on the line through the two nearest readings (note "RF trials read before the stages had settled"). ``tests/test_harvest.py`` runs the search on synthetic supplies with the balance far below the first trial, at a limiter knee and with no balance.
-     - ``make review-e2``. A 3000-cycle trial held at 1.212 V (ss_cold, -14 dBm) read -387 nA over cycles 200 to 300 and +123 nA after 1300 cycles. The search now balances at 1.2287 V there in four trials, and a free run of 30 us from that state ends at 1.2306 V, 1.9 mV above it. At tt and -16 dBm it balances at 0.9789 V in three trials. At ss_cold and -16 dBm the store loses current at 1.235 V and at 0.05 V, and the testbench prints that no balance exists.
+     - The commands of ``make review-e2``, run on the schematic stage with the first-cut OTA, before the stage was drawn, and not run again since. A 3000-cycle trial held at 1.212 V (ss_cold, -14 dBm) read -387 nA over cycles 200 to 300 and +123 nA after 1300 cycles. The search now balances at 1.2287 V there in four trials, and a free run of 30 us from that state ends at 1.2306 V, 1.9 mV above it. At tt and -16 dBm it balances at 0.9789 V in three trials. At ss_cold and -16 dBm the store loses current at 1.235 V and at 0.05 V, and the testbench prints that no balance exists.
    * - E3
      - The rf testbench fails at 902 MHz with "window ... is outside the run".
      - medium
      - The deck wrote its stop time with six digits, which cut 0.2 ps off the run at 902 MHz. It now writes twelve, a window end within a billionth of the run's length of its last point is taken as that point, and the carrier is a parameter (``--carrier``, ``carrier_hz`` in the match include).
-     - ``make review-e3`` at tt, -10 dBm, 33 kohm (schematic): 42.69 % at 902 MHz (1.1866 V) and 44.58 % at 928 MHz (1.2125 V). Tests of the window at 902, 915 and 928 MHz, and of a window one cycle short, which must fail.
+     - The commands of ``make review-e3`` at tt, -10 dBm, 33 kohm, run on the schematic stage with the first match, before the stage was drawn: 42.69 % at 902 MHz (1.1866 V) and 44.58 % at 928 MHz (1.2125 V). Tests of the window at 902, 915 and 928 MHz, and of a window one cycle short, which must fail.
    * - E7
      - The limiter is slow at small shunt currents. From an empty store at -14 dBm (ss_cold) VOUT reached 1.366 V at 64 us before the limiter brought it back to 1.259 V at 80 us.
      - medium
      - Cause: below the balance the OTA holds the gate near VSS, and the gate then slews about 0.4 V into the 5 pF Miller capacitor on the OTA's tail current (note "Limiter slow to catch a weak field"). The tail grows from 1.5 to 3 times IB and the tail replica of the shunt is lvt, so it adds current before the shunt conducts. Partly mended: the first overshoot remains.
-     - ``make review-e7`` (``limstep``: a 200 kohm stand-in for the rectifier at -14 dBm with 2 uA of excess at 1.23 V). Peak and time above 1.26 V fall from 1.359 V and 24.2 us to 1.326 V and 13.6 us (tt), from 1.420 V and 38.3 us to 1.381 V and 17.3 us (ss_cold), and from 1.306 V and 17.2 us to 1.279 V and 10.8 us (ff_hot). The cost is within the rows: ``iq`` 0.92 uA, knee 1.67 nA (ff_hot), ``loop_stability`` 49.6 deg (ff_hot).
+     - ``make review-e7``, run with the schematic shunt before it was drawn (``limstep``: a 200 kohm stand-in for the rectifier at -14 dBm with 2 uA of excess at 1.23 V). Peak and time above 1.26 V fall from 1.359 V and 24.2 us to 1.326 V and 13.6 us (tt), from 1.420 V and 38.3 us to 1.381 V and 17.3 us (ss_cold), and from 1.306 V and 17.2 us to 1.279 V and 10.8 us (ff_hot). The cost is within the rows: ``iq`` 0.92 uA, knee 1.67 nA (ff_hot), ``loop_stability`` 49.6 deg (ff_hot).
    * - E1
      - Power-good on RF dropout. RF is removed from a regulated store and the 20 uA load discharges it at 0.2 V/us. PG falls only at VOUT 0.864 V (tt) and 0.920 V (ff_hot), and at ss_cold it never falls, while the static falling threshold is 1.02 V.
      - high
