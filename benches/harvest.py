@@ -316,7 +316,7 @@ def next_precharge(readings, demand, low, high):
     below = max(gaining, key=lambda reading: reading[0]) if gaining else None
     above = min(losing, key=lambda reading: reading[0]) if losing else None
 
-    def crossing(line, start, stop):
+    def meeting(line, start, stop):
         return zoom(lambda volts: [supply - drawn for supply, drawn in zip(line(volts), demand(volts))], start, stop)
 
     # Inside a bracket, on the line through its ends
@@ -325,7 +325,7 @@ def next_precharge(readings, demand, low, high):
             raise BenchError(f"the store gains current at {below[0]:.6g} V but loses it at {above[0]:.6g} V, below that")
         nearest = sorted(readings, key=lambda reading: abs(reading[1]))[:2]
         ends = [(reading[0], reading[2]) for reading in nearest]
-        guess = crossing(lambda volts: supply_line(ends, volts), below[0], above[0])
+        guess = meeting(lambda volts: supply_line(ends, volts), below[0], above[0])
         if guess is None or not below[0] < guess < above[0]:
             guess = (below[0] + above[0]) / 2
         return guess
@@ -334,11 +334,11 @@ def next_precharge(readings, demand, low, high):
     if above:
         if above[0] <= low:
             return None
-        guess = crossing(lambda volts: [above[2] for _ in volts], low, above[0])
+        guess = meeting(lambda volts: [above[2] for _ in volts], low, above[0])
         return low if guess is None else guess
     if below[0] >= high:
         return None
-    guess = crossing(lambda volts: [below[2] for _ in volts], below[0], high)
+    guess = meeting(lambda volts: [below[2] for _ in volts], below[0], high)
     return high if guess is None else guess
 
 
