@@ -28,9 +28,9 @@ Every figure below is from the CI run of `signoff run signoff/hilwatt.toml` (`.c
 | `weak_pg` | Power-good at -14 dBm, 3 uA | high | high | every corner | met | extracted stage and shunt |
 | `regulation` | Output from -6 to 0 dBm at 20 uA | 1.14 to 1.26 V | 1.2318 V | ss_cold, 0 dBm | met | extracted stage and shunt |
 | `stress` | Largest terminal pair, -6 to 0 dBm at 20 uA | at most 1.95 V | 1.307 V | ss_cold, 0 dBm | met | extracted stage and shunt |
-| `function_tt` | Wakes at 0 dBm, 20 uA, typical | awake | @FTT | tt | @FTTS | extracted stage and shunt |
-| `function` | Wakes at 0 dBm, 20 uA | awake | @F | every corner | @FS | extracted stage and shunt |
-| `wake_stress` | Largest terminal pair while waking | at most 1.95 V | @WS | @WSC | @WSS | extracted stage and shunt |
+| `function_tt` | Wakes at 0 dBm, 20 uA, typical | awake | awake | tt | met | extracted stage and shunt |
+| `function` | Wakes at 0 dBm, 20 uA | awake | awake | every corner | met | extracted stage and shunt |
+| `wake_stress` | Largest terminal pair while waking | at most 1.95 V | 1.795 V (lim_clamp's XMPO, waking from empty) | ss_cold | met | extracted stage and shunt |
 | `leakage` | Reverse leakage from 1.2 V, RF off, 85 C | at most 200 nA | 100.6 nA | ff_hot | met | extracted stage and shunt |
 | `leakage_mismatch` | The same, 20 mismatch samples | at most 200 nA | 40.4 nA | tt | met | extracted stage and shunt |
 | `iq` | Limiter and monitor quiescent current at 1.0 V | at most 2 uA | 0.92 uA | tt | met | extracted shunt |
@@ -80,7 +80,7 @@ make rf
 make test
 ```
 
-`make signoff` runs the whole sign-off, and `.ci/run` does what CI does: it installs the packages, runs `make test`, draws the layouts with `make layout`, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. One whole CI run in a clean clone with an empty HOME took 1328 s (22.1 minutes) on 8 cores, 1318 s of it in `signoff run`. The checks of the design review are `make review-r1`, `make review-r6`, `make review-r8`, `make review-e2`, `make review-e3` and `make review-e7`, recorded in the Design review. `make crossings` runs the blocks' short testbenches at the crossings of the specification's ranges, recorded in "Crossings", `make weak-margin` runs the weak rows below their input power, and `make match` tunes the match again on the extracted stage.
+`make signoff` runs the whole sign-off, and `.ci/run` does what CI does: it installs the packages, runs `make test`, draws the layouts with `make layout`, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. One whole CI run in a clean clone with an empty HOME took 1351 s (22.5 minutes) on 8 cores, 1332 s of it in `signoff run signoff/hilwatt.toml` and 11 s in the two drawn blocks' configurations. The checks of the design review are `make review-r1`, `make review-r6`, `make review-r8`, `make review-e2`, `make review-e3` and `make review-e7`, recorded in the Design review. `make crossings` runs the blocks' short testbenches at the crossings of the specification's ranges, recorded in "Crossings", `make weak-margin` runs the weak rows below their input power, and `make match` tunes the match again on the extracted stage.
 
 ## Layout of the repository
 
