@@ -84,7 +84,7 @@ review-e3: setup layout
 review-e7: setup layout
 	$(SIM) limstep --samples 0 --out $(REVIEW)/e7_limstep -j 3
 
-# Weak rows one and two decibels below their point, at every corner
+# Weak rows one to three decibels below their point, at every corner
 weak-margin: setup layout
 	for power in -15 -16 -17; do \
 	    $(SIM) rf --at prf_dbm=$$power $(WEAK) --samples 0 --out build/weak/m$$power -j 3; \
