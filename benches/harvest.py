@@ -1,5 +1,6 @@
 """Harvester bench support"""
 
+import math
 import os
 import re
 import subprocess
@@ -350,3 +351,99 @@ def supply_line(readings, volts):
         return [readings[0][1] for _ in volts]
     (v0, i0), (v1, i1) = readings
     return [i0 + (i1 - i0) * (volt - v0) / (v1 - v0) for volt in volts]
+
+
+# Wake records
+
+def rising_edges(time, wave, supply, low=0.3, high=0.7):
+    """Times at which a logic wave rises, read against its own supply with a hysteresis band.
+
+    A rise counts when the wave passes high times the supply after it was last below low
+    times the supply, so the ripple of a slow ramp does not count twice."""
+    time, wave, supply = (np.asarray(values, dtype=float) for values in (time, wave, supply))
+    if not len(time) == len(wave) == len(supply) or len(time) < 2:
+        raise BenchError("a logic wave needs time, wave and supply of one length, two samples at least")
+    if not np.all(np.isfinite(wave)) or not np.all(np.isfinite(supply)):
+        raise BenchError("a logic wave holds a value that is not a number")
+    share = np.where(supply > 0, wave / np.where(supply > 0, supply, 1), 0.0)
+    edges, armed = [], share[0] < high
+    for index in range(1, len(time)):
+        if share[index] < low:
+            armed = True
+        elif armed and share[index] >= high:
+            edges.append(float(time[index]))
+            armed = False
+    return edges
+
+
+def time_above(time, wave, level):
+    """Total time that a wave spends above a level, with crossings interpolated."""
+    time, wave = np.asarray(time, dtype=float), np.asarray(wave, dtype=float)
+    if len(time) != len(wave) or len(time) < 2 or not np.all(np.isfinite(wave)):
+        raise BenchError("a wave for its time above a level needs matching finite samples")
+    total = 0.0
+    for t0, t1, v0, v1 in zip(time[:-1], time[1:], wave[:-1], wave[1:]):
+        if v0 >= level and v1 >= level:
+            total += t1 - t0
+        elif v0 >= level or v1 >= level:
+            cross = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+            total += (t1 - cross) if v1 >= level else (cross - t0)
+    return total
+
+
+def cycle_means(time, wave, period):
+    """Mean of a wave over each whole carrier cycle, at the cycles' ends."""
+    time = np.asarray(time, dtype=float)
+    count = int((time[-1] - time[0]) / period * (1 + 1e-9))
+    if count < 1:
+        raise BenchError("the run is shorter than one carrier cycle")
+    ends = time[0] + period * np.arange(1, count + 1)
+    grid = np.linspace(time[0], ends[-1], 20 * count + 1)
+    values = np.interp(grid, time, np.asarray(wave, dtype=float))
+    steps = (values[:-1] + values[1:]) / 2
+    return ends, steps.reshape(count, 20).mean(axis=1)
+
+
+# Input impedance
+
+def match_parts(path=ROOT / "benches" / "match.spice"):
+    """Total series inductance, coil resistance per leg and shunt capacitance of the generated match."""
+    units = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+    found = {}
+    for line in Path(path).read_text().splitlines():
+        parts = line.split()
+        if len(parts) == 4 and parts[0].upper() in ("LMATCHP", "LMATCHN", "RCOILP", "CMATCH"):
+            value = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)", parts[3], re.I)
+            if not value:
+                raise BenchError(f"cannot read {parts[0]} = {parts[3]} in {path}")
+            found[parts[0].upper()] = float(value.group(1)) * units[value.group(2).lower()]
+    missing = {"LMATCHP", "LMATCHN", "RCOILP", "CMATCH"} - set(found)
+    if missing:
+        raise BenchError(f"{path} has no {', '.join(sorted(missing))}")
+    return found["LMATCHP"] + found["LMATCHN"], found["RCOILP"], found["CMATCH"]
+
+
+def fundamental(time, wave, start, stop, frequency):
+    """Phasor of a wave's component at the frequency over a window of whole cycles, as c - js."""
+    times, values = window(time, wave, start, stop)
+    phase = 2 * np.pi * frequency * times
+    span = stop - start
+    cosine = np.trapezoid(values * np.cos(phase), times) / span
+    sine = np.trapezoid(values * np.sin(phase), times) / span
+    return complex(2 * cosine, -2 * sine)
+
+
+def resonance_hz(resistance, capacitance, inductance):
+    """Frequency at which a series inductor into a parallel R and C looks resistive, or None."""
+    if min(resistance, capacitance, inductance) <= 0:
+        raise BenchError("the resonance needs positive R, C and L")
+    squared = 1 / (inductance * capacitance) - 1 / (resistance * capacitance) ** 2
+    return math.sqrt(squared) / (2 * math.pi) if squared > 0 else None
+
+
+def mismatch_db(resistance, capacitance, inductance, coil_ohms, frequency, source_ohms=ANTENNA_OHMS):
+    """Power lost by reflection at the source, in dB, looking into the coils and a parallel R and C."""
+    omega = 2 * math.pi * frequency
+    load = 2 * coil_ohms + 1j * omega * inductance + 1 / (1 / resistance + 1j * omega * capacitance)
+    reflected = abs((load - source_ohms) / (load + source_ohms)) ** 2
+    return -10 * math.log10(1 - reflected)

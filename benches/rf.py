@@ -23,6 +23,7 @@ def main():
     parser.add_argument("--rf-off", action="store_true", help="zero source amplitude, a check of the method")
     parser.add_argument("--carrier", type=float, default=harvest.FREQUENCY, help="carrier frequency in Hz")
     parser.add_argument("--free", type=float, help="after the balance, let the store run free this many seconds")
+    parser.add_argument("--impedance", action="store_true", help="also print the chip's input impedance and the match's resonance")
     options = parser.parse_args()
 
     prf_dbm, rload, iload, reference = (harvest.parameter(name) for name in ("prf_dbm", "rload", "iload", "vref"))
@@ -30,6 +31,8 @@ def main():
     header, subcircuits = harvest.bench_header()
     devices = harvest.kit_devices(subcircuits, "hilwatt", harvest.MACRO_PINS, "xdut")
     saves = harvest.save_lines(devices, ["vout", "pg"]) + [".save i(vhold)"]
+    if options.impedance:
+        saves.append(".save v(xant.coilp) v(xant.coiln)")
     fixes = harvest.diode_fixes(devices)
     available = harvest.available_watts(prf_dbm)
     period = 1 / options.carrier
@@ -153,6 +156,23 @@ def main():
     print(f"vout_v = {harvest.average(time, vout, start, stop):.5f}")
     print(f"pg_high = {int(harvest.pg_high(waves))}")
     print(f"vpair_max_v = {stress:.5f}")
+
+    # Read the chip's input from the fundamental, less the match's shunt capacitor
+    if options.impedance:
+        inductance, coil_ohms, shunt = harvest.match_parts()
+        omega = 2 * math.pi * options.carrier
+        volts = harvest.fundamental(time, waves["v(rfp)"] - waves["v(rfn)"], start, stop, options.carrier)
+        legs = (waves["v(xant.coilp)"] - waves["v(rfp)"] - waves["v(xant.coiln)"] + waves["v(rfn)"]) / (2 * coil_ohms)
+        admittance = harvest.fundamental(time, legs, start, stop, options.carrier) / volts - 1j * omega * shunt
+        resistance, capacitance = 1 / admittance.real, admittance.imag / omega
+        resonance = harvest.resonance_hz(resistance, capacitance + shunt, inductance)
+        print(f"chip_rin_ohm = {resistance:.1f}")
+        print(f"chip_cin_ff = {capacitance * 1e15:.2f}")
+        if resonance is None:
+            print("the match does not resonate with this input, so resonance_mhz is not printed", file=sys.stderr)
+        else:
+            print(f"resonance_mhz = {resonance / 1e6:.2f}")
+        print(f"mismatch_db = {harvest.mismatch_db(resistance, capacitance + shunt, inductance, coil_ohms, options.carrier):.3f}")
 
     # Let the store run free from the balanced state, a check of the method
     if options.free:

@@ -300,3 +300,90 @@ def test_macro_deck_runs_whole_cycles_of_its_carrier(carrier):
     assert float(words[2]) == pytest.approx(300 / carrier, rel=1e-11)
     assert float(words[1]) == pytest.approx(1 / carrier / 40, rel=1e-5)
     assert f"carrier_hz={carrier:.9g}" in netlist
+
+
+def test_rising_edges_count_once_through_ripple():
+    time = np.linspace(0, 10e-6, 2001)
+    supply = np.full_like(time, 1.2)
+    flag = np.where((time > 2e-6) & (time < 5e-6), 1.2, 0.0) + np.where(time > 7e-6, 1.2, 0.0)
+    flag = flag + 0.05 * np.sin(2 * np.pi * 3e6 * time)
+    edges = harvest.rising_edges(time, flag, supply)
+    assert len(edges) == 2
+    assert edges[0] == pytest.approx(2e-6, abs=0.01e-6)
+    assert edges[1] == pytest.approx(7e-6, abs=0.01e-6)
+
+
+def test_rising_edges_read_against_the_supply():
+    time = np.linspace(0, 1, 101)
+    supply = np.linspace(0.1, 1.2, 101)
+    assert harvest.rising_edges(time, 0.2 * supply, supply) == []
+    assert len(harvest.rising_edges(time, supply, supply)) == 0
+    assert len(harvest.rising_edges(time, np.where(time < 0.5, 0, supply), supply)) == 1
+
+
+def test_rising_edges_refuse_garbled_waves():
+    with pytest.raises(harvest.BenchError):
+        harvest.rising_edges([0, 1], [0, float("nan")], [1, 1])
+    with pytest.raises(harvest.BenchError):
+        harvest.rising_edges([0, 1, 2], [0, 1], [1, 1, 1])
+
+
+def test_time_above_a_level():
+    time = np.array([0, 1, 2, 3, 4.0])
+    wave = np.array([0, 2, 2, 0, 0.0])
+    assert harvest.time_above(time, wave, 1.0) == pytest.approx(2.0)
+    assert harvest.time_above(time, -wave, -1.0) == pytest.approx(2.0)
+    assert harvest.time_above(time, wave, 3.0) == 0.0
+    with pytest.raises(harvest.BenchError):
+        harvest.time_above(time, wave[:3], 1.0)
+
+
+def test_cycle_means_remove_the_carrier():
+    period = 1e-9
+    time = np.linspace(0, 10 * period, 401)
+    wave = 1.0 + 0.5 * np.sin(2 * np.pi * time / period) + time / (10 * period)
+    ends, means = harvest.cycle_means(time, wave, period)
+    assert len(ends) == 10
+    assert means[0] == pytest.approx(1.05, abs=1e-3)
+    assert means[-1] == pytest.approx(1.95, abs=1e-3)
+    with pytest.raises(harvest.BenchError):
+        harvest.cycle_means(time[:5], wave[:5], period)
+
+
+def test_fundamental_reads_amplitude_and_phase():
+    frequency = 1e9
+    time = np.linspace(0, 10e-9, 4001)
+    wave = 0.3 + 2.0 * np.cos(2 * np.pi * frequency * time + 0.5)
+    phasor = harvest.fundamental(time, wave, 0, 10e-9, frequency)
+    assert abs(phasor) == pytest.approx(2.0, rel=1e-4)
+    assert np.angle(phasor) == pytest.approx(0.5, abs=1e-4)
+    assert np.angle(harvest.fundamental(time, -wave, 0, 10e-9, frequency)) == pytest.approx(0.5 - np.pi, abs=1e-4)
+
+
+def test_resonance_and_mismatch_known_answers():
+    inductance, capacitance = 100e-9, 300e-15
+    ideal = 1 / (2 * math.pi * math.sqrt(inductance * capacitance))
+    assert harvest.resonance_hz(1e15, capacitance, inductance) == pytest.approx(ideal, rel=1e-9)
+    assert harvest.resonance_hz(5e3, capacitance, inductance) < ideal
+    assert harvest.resonance_hz(10.0, capacitance, inductance) is None
+
+    # a 5 kohm load matched to 73 ohm by its own L-match reflects nothing
+    omega = 2 * math.pi * 915e6
+    q = math.sqrt(5e3 / 73 - 1)
+    matched_l, matched_c = q * 73 / omega, q / (omega * 5e3)
+    assert harvest.mismatch_db(5e3, matched_c, matched_l, 0.0, 915e6) == pytest.approx(0.0, abs=1e-9)
+    assert harvest.mismatch_db(5e3, 2 * matched_c, matched_l, 0.0, 915e6) > 3
+    with pytest.raises(harvest.BenchError):
+        harvest.resonance_hz(-5e3, capacitance, inductance)
+
+
+def test_match_parts_are_read(tmp_path):
+    total, coil, shunt = harvest.match_parts()
+    assert 50e-9 < total < 200e-9 and 1 < coil < 20 and 10e-15 < shunt < 1e-12
+    broken = tmp_path / "match.spice"
+    broken.write_text("LMATCHP A B 48n\nRCOILP B C 7\nCMATCH C D 140f\n")
+    with pytest.raises(harvest.BenchError):
+        harvest.match_parts(broken)
+    broken.write_text("LMATCHP A B 48n\nLMATCHN A B 4x8n\nRCOILP B C 7\nCMATCH C D 140f\n")
+    with pytest.raises(harvest.BenchError):
+        harvest.match_parts(broken)
