@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG = signoff/hilwatt.toml
 SIM = signoff sim $(CONFIG)
 
-.PHONY: setup test rf signoff match layout pictures crossings weak-margin review-r1 review-r6 review-r8 review-e2 review-e3 review-e7
+.PHONY: setup test rf signoff match layout pictures crossings weak-margin review-r1 review-r6 review-r8 review-e2 review-e3 review-e7 resonance weak-wake
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
@@ -89,3 +89,11 @@ weak-margin: setup layout
 	for power in -15 -16 -17; do \
 	    $(SIM) rf --at prf_dbm=$$power $(WEAK) --samples 0 --out build/weak/m$$power -j 3; \
 	done
+
+# The chip's input impedance and the match's resonance at every corner (-10 dBm, 33 kohm)
+resonance: setup layout
+	$(SIM) rf $(MINUS10) -D rf_options=--impedance --samples 0 --out build/resonance -j 3
+
+# Wake from an empty store at -14 dBm with 3 uA, 100 us at every corner (about 50 minutes)
+weak-wake: setup layout
+	$(SIM) wake $(MINUS14) -D wake_options=--record=100e-6 --samples 0 --out build/weak_wake -j 3

@@ -30,7 +30,17 @@ The last run (`make match`, tt, on the extracted stage) gave the values below.
 
 The computed match (91.90 nH, 173 fF) gave 45.6 %, and the chosen grid point lies on the grid's edge. The extraction adds about 20 fF to the chip's input capacitance against the schematic's estimated wire loads (133 fF), and the shunt capacitor shrinks by 18 fF to make up for it. The same script on the schematic had given 96.86 nH and 165 fF.
 
-How far the resonance moves across the corners was not measured: the script reads the input impedance at tt only.
+## Resonance across the corners
+
+The match is held while the chip's input moves with the corner. `make resonance` runs the rf testbench with `--impedance` at -10 dBm and 33 kohm at every corner on the extracted stage. At its balanced point it reads the chip's large-signal input from the fundamental of the pin voltage and of the coil current, less the shunt capacitor's own current. The resonance is the frequency at which the coils, looking into the shunt capacitor, the chip's capacitance and its resistance, present a real impedance. The mismatch loss is the power that the 73 ohm antenna loses by reflection at 915 MHz.
+
+| Corner | Chip input | Resonance | Mismatch loss at 915 MHz | PCE |
+| --- | --- | --- | --- | --- |
+| tt | 4.69 kohm, 153.3 fF | 924.0 MHz | 0.044 dB | 44.05 % |
+| ss_cold | 5.76 kohm, 147.7 fF | 934.9 MHz | 0.118 dB | 31.73 % |
+| ff_hot | 4.37 kohm, 174.8 fF | 892.1 MHz | 0.145 dB | 43.76 % |
+
+The resonance moves from 892 to 935 MHz, about 43 MHz across the corners, as the chip's input capacitance moves by 27 fF. At 915 MHz this costs at most 0.15 dB of input power, so the loss of PCE at ss_cold comes from the rectifier itself and not from the match. The tt resonance lies 9 MHz above the carrier because the tuning keeps the grid point with the highest output power, which includes the coil loss.
 
 ## Notes on use
 
