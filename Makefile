@@ -94,6 +94,6 @@ weak-margin: setup layout
 resonance: setup layout
 	$(SIM) rf $(MINUS10) -D rf_options=--impedance --samples 0 --out build/resonance -j 3
 
-# Wake from an empty store at -14 dBm with 3 uA, 100 us at every corner (about 50 minutes)
+# Wake from an empty store at -14 dBm with 3 uA, 100 us at every corner (over an hour)
 weak-wake: setup layout
-	$(SIM) wake $(MINUS14) -D wake_options=--record=100e-6 --samples 0 --out build/weak_wake -j 3
+	$(SIM) wake_record $(MINUS14) --samples 0 --out build/weak_wake -j 3

@@ -14,6 +14,7 @@ WAKE_SECONDS, RETURN_SECONDS, RETURN_DELAY = 10e-6, 2.5e-6, 50e-9
 LOW, HIGH = 1.14, 1.26
 AVERAGED = 100
 POINTS_PER_CYCLE = 30
+RECORD_POINTS = 20
 PARALLEL = 3
 
 
@@ -35,9 +36,35 @@ def end_state(waves):
     return {name[2:-1]: float(values[-1]) for name, values in waves.items() if name.startswith("v(")}
 
 
+def record(waves):
+    """Print the figures of a wake from empty, from the cycle means of VOUT and the edges of OK and PG."""
+    time, vout = waves["time"], waves["v(vout)"]
+    ends, means = harvest.cycle_means(time, vout, harvest.PERIOD)
+    ok = harvest.rising_edges(time, waves["v(xdut.ok)"], vout)
+    pg = harvest.rising_edges(time, waves["v(pg)"], vout)
+    outside = [end for end, mean in zip(ends, means) if not LOW <= mean <= HIGH]
+    print(f"record: OK rises at {', '.join(f'{edge * 1e6:.2f}' for edge in ok) or 'never'} us, "
+          f"PG at {', '.join(f'{edge * 1e6:.2f}' for edge in pg) or 'never'} us", file=sys.stderr)
+    print(f"peak_v = {means.max():.5f}")
+    print(f"above_band_us = {harvest.time_above(ends, means, HIGH) * 1e6:.3f}")
+    print(f"ok_edges = {len(ok)}")
+    print(f"pg_edges = {len(pg)}")
+    if pg:
+        print(f"pg_rise_us = {pg[0] * 1e6:.3f}")
+    else:
+        print("PG never rose, so pg_rise_us is not printed", file=sys.stderr)
+    if outside and outside[-1] < ends[-1]:
+        print(f"settle_us = {outside[-1] * 1e6:.3f}")
+    else:
+        print("VOUT ends outside its band, so settle_us is not printed", file=sys.stderr)
+    print(f"vout_end_v = {means[-1]:.5f}")
+    return 0
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--settle", type=float, help="run only the wake from empty, this many seconds, and print its final VOUT")
+    parser.add_argument("--record", type=float, help="run only the wake from empty, this many seconds, and print its settling")
     options = parser.parse_args()
     iload = harvest.parameter("iload")
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -70,6 +97,15 @@ def main():
         waves = harvest.run_spice(deck[0], folder, "settle", deck[1], fixes)[0]
         print(f"vout_settled_v = {final_level(waves):.5f}")
         return 0
+
+    # Record a slow wake from empty: overshoot, settling into the band, and the flags' rising edges
+    # It takes 20 points a cycle, as the rf testbench's free run does, because a 100 us record at
+    # 30 points took over 30 minutes at tt.
+    if options.record:
+        deck = harvest.macro_deck("record from empty", header, {}, [".save v(vout) v(pg) v(xdut.ok)"], options.record,
+                                  uic=True, points_per_cycle=RECORD_POINTS)
+        waves = harvest.run_spice(deck[0], folder, "record", deck[1], fixes)[0]
+        return record(waves)
 
     # Return onto a resting store
     def rest():
