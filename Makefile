@@ -70,16 +70,18 @@ crossings: setup layout
 	done
 
 # Checks of the third review's findings (one run folder each)
+# Their points lie off the conditions of some rows (pce at -14 dBm, for example), where signoff sim
+# reports a miss and exits 1, so make goes on to the next run and the printed figures are read.
 WEAK = --at rload=1e12 --at iload=3e-6
 
 review-e2: setup layout
-	$(SIM) rf --corner ss_cold --at prf_dbm=-14 $(WEAK) -D rf_options=--free=30e-6 --samples 0 --out $(REVIEW)/e2_free_ss_cold -j 1
-	$(SIM) rf --corner tt --at prf_dbm=-16 $(WEAK) --samples 0 --out $(REVIEW)/e2_tt_m16 -j 1
-	$(SIM) rf --corner ss_cold --at prf_dbm=-16 $(WEAK) --samples 0 --out $(REVIEW)/e2_ss_cold_m16 -j 1
+	-$(SIM) rf --corner ss_cold --at prf_dbm=-14 $(WEAK) -D rf_options=--free=30e-6 --samples 0 --out $(REVIEW)/e2_free_ss_cold -j 1
+	-$(SIM) rf --corner tt --at prf_dbm=-16 $(WEAK) --samples 0 --out $(REVIEW)/e2_tt_m16 -j 1
+	-$(SIM) rf --corner ss_cold --at prf_dbm=-16 $(WEAK) --samples 0 --out $(REVIEW)/e2_ss_cold_m16 -j 1
 
 review-e3: setup layout
-	$(SIM) rf --corner tt $(MINUS10) -D rf_options=--carrier=902e6 --samples 0 --out $(REVIEW)/e3_902 -j 1
-	$(SIM) rf --corner tt $(MINUS10) -D rf_options=--carrier=928e6 --samples 0 --out $(REVIEW)/e3_928 -j 1
+	-$(SIM) rf --corner tt $(MINUS10) -D rf_options=--carrier=902e6 --samples 0 --out $(REVIEW)/e3_902 -j 1
+	-$(SIM) rf --corner tt $(MINUS10) -D rf_options=--carrier=928e6 --samples 0 --out $(REVIEW)/e3_928 -j 1
 
 review-e7: setup layout
 	$(SIM) limstep --samples 0 --out $(REVIEW)/e7_limstep -j 3
@@ -87,7 +89,7 @@ review-e7: setup layout
 # Weak rows one to three decibels below their point, at every corner
 weak-margin: setup layout
 	for power in -15 -16 -17; do \
-	    $(SIM) rf --at prf_dbm=$$power $(WEAK) --samples 0 --out build/weak/m$$power -j 3; \
+	    $(SIM) rf --at prf_dbm=$$power $(WEAK) --samples 0 --out build/weak/m$$power -j 3 || true; \
 	done
 
 # The chip's input impedance and the match's resonance at every corner (-10 dBm, 33 kohm)
