@@ -102,12 +102,12 @@ The third review worked the first cut's own runs over the corners and their cros
      - The rf testbench prints nothing below about -15 dBm with 3 uA: its first trial sits at 1.235 V and a flat line through one reading meets the load curve nowhere. Its trials are also unsettled at weak drive. At ss_cold, -14 dBm, 3 uA it balanced at 1.212 V, and a free run started there climbed past 1.22 V in 3 us.
      - high
      - Each trial runs until its last two 100-cycle windows agree within 1 % of the load current (up to four more runs of 600 cycles, each from the window means of the run before) and prints nothing otherwise. Later trials start from the nearest settled trial within a factor of 1.5, scaled. The search brackets the balance from a flat line through the reading nearest it, then closes in on the line through the two nearest readings (note "RF trials read before the stages had settled"). ``tests/test_harvest.py`` runs the search on synthetic supplies with the balance far below the first trial, at a limiter knee and with no balance.
-     - The commands of ``make review-e2``, run on the schematic stage with the first-cut OTA, before the stage was drawn, and not run again since. A 3000-cycle trial held at 1.212 V (ss_cold, -14 dBm) read -387 nA over cycles 200 to 300 and +123 nA after 1300 cycles. The search now balances at 1.2287 V there in four trials, and a free run of 30 us from that state ends at 1.2306 V, 1.9 mV above it. At tt and -16 dBm it balances at 0.9789 V in three trials. At ss_cold and -16 dBm the store loses current at 1.235 V and at 0.05 V, and the testbench prints that no balance exists.
+     - The commands of ``make review-e2``. On the schematic stage with the first-cut OTA, before the stage was drawn, a 3000-cycle trial held at 1.212 V (ss_cold, -14 dBm) read -387 nA over cycles 200 to 300 and +123 nA after 1300 cycles, and the mended search balanced at 1.2287 V there. On the extracted stage and shunt with the match tuned on them, and with the limiter, monitor and bias as they were before the mends of E1, E6 and E7, the search balances at 1.2278 V (ss_cold, -14 dBm) in four trials, and a free run of 30 us from that state reads 1.2382 V at 3 us, 1.2267 V at 9 us and 1.2281 V at 30 us, 0.3 mV above the balance. At tt and -16 dBm it balances at 1.1220 V in five trials (0.9789 V on the schematic stage with the first match). At ss_cold and -16 dBm the store loses current at 1.235 V and at 0.05 V, and the testbench prints that no balance exists.
    * - E3
      - The rf testbench fails at 902 MHz with "window ... is outside the run".
      - medium
      - The deck wrote its stop time with six digits, which cut 0.2 ps off the run at 902 MHz. It now writes twelve, a window end within a billionth of the run's length of its last point is taken as that point, and the carrier is a parameter (``--carrier``, ``carrier_hz`` in the match include).
-     - The commands of ``make review-e3`` at tt, -10 dBm, 33 kohm, run on the schematic stage with the first match, before the stage was drawn: 42.69 % at 902 MHz (1.1866 V) and 44.58 % at 928 MHz (1.2125 V). Tests of the window at 902, 915 and 928 MHz, and of a window one cycle short, which must fail.
+     - The commands of ``make review-e3`` at tt, -10 dBm, 33 kohm, on the extracted stage and shunt with the match tuned on them (limiter, monitor and bias before the mends of E1, E6 and E7): 42.77 % at 902 MHz (1.1881 V) and 44.12 % at 928 MHz (1.2057 V), against 44.05 % at 915 MHz. On the schematic stage with the first match they had given 42.69 % and 44.58 %. Tests of the window at 902, 915 and 928 MHz, and of a window one cycle short, which must fail.
    * - E7
      - The limiter is slow at small shunt currents. From an empty store at -14 dBm (ss_cold) VOUT reached 1.366 V at 64 us before the limiter brought it back to 1.259 V at 80 us.
      - medium
