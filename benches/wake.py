@@ -104,7 +104,7 @@ def main():
     if options.record:
         deck = harvest.macro_deck("record from empty", header, {}, [".save v(vout) v(pg) v(xdut.ok)"], options.record,
                                   uic=True, points_per_cycle=RECORD_POINTS)
-        waves = harvest.run_spice(deck[0], folder, "record", deck[1], fixes)[0]
+        waves = harvest.run_spice(deck[0], folder, "record", deck[1], fixes, minutes=170)[0]
         return record(waves)
 
     # Return onto a resting store
