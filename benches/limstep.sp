@@ -29,19 +29,27 @@ XLIM VOUT REF IBL OK 0 limiter
 .nodeset v(xlim.tap)=0.561 v(ok)=1.15
 
 .control
-save v(vout) v(xlim.g) v(ok)
+save v(vout) v(xlim.g) v(ok) v(xlim.xota.zb)
 
 * rise through the balance and settle
 tran 20n 150u
 meas tran peak_v max v(vout)
 meas tran tcross when v(vout)=1.23 rise=1
-meas tran tback when v(vout)=1.26 fall=last
+meas tran dip_v min v(vout) from=$&tcross to=150u
 meas tran end_v avg v(vout) from=140u to=150u
 meas tran gend find v(xlim.g) at=150u
-echo "gate ends at $&gend V"
+meas tran boost_low min v(xlim.xota.zb) from=100u to=150u
+echo "gate ends at $&gend V, boost enable at least $&boost_low V over the last 50 us"
 
 * report the time above the regulation band, from the first crossing of the balance
-let above_us = (tback - tcross) * 1e6
+* Count none when the store never leaves the band, because the last fall through 1.26 V
+* does not exist then.
+if peak_v > 1.26
+  meas tran tback when v(vout)=1.26 fall=last
+  let above_us = (tback - tcross) * 1e6
+else
+  let above_us = 0
+end
 print peak_v end_v above_us
 .endc
 .end
