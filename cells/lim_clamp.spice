@@ -6,8 +6,15 @@ XCM G VDD sky130_fd_pr__cap_mim_m3_1 W=50 L=50
 
 * hold the gate low while IB is low and the fast path is idle
 * IB carries the bias block's OK flag. CG is NOR(IB, H).
-XMPI CP IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMPO CG H CP VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The H device sits on VDD, so CP rests at VDD whenever the fast path is idle. With the IB
+* device on top, CP was left floating near 0.5 V with OK high, and the H edge through
+* the gate of the device below drove it 0.3 V above VDD.
+XMPO CP H VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPI CG IB CP VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* hold CP at VDD while H is high
+* About 0.2 pF against the 7 fF gate of XMPO divides the H edge to some 50 mV.
+XCP CP VDD sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XMNI CG IB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMNO CG H VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
