@@ -20,7 +20,13 @@ The runs below are from `signoff sim signoff/hilwatt.toml wake --corner CORNER -
 | Return at 1.2 V | 0.007 V | 1.189 V |
 | Sag to 0.1 V | 0.002 V | 0.172 V |
 
-The largest terminal pair at ss_cold is now 1.677 V on the bias block's XMPO3, and the limiter's largest is 1.489 V on lim_clamp's XMPI during the return at 1.2 V.
+CP now stays within 17 mV above VOUT in every case at the three corners. The largest terminal pairs of the same runs are these.
+
+| Corner | Largest pair | Device | Case |
+| --- | --- | --- | --- |
+| ss_cold | 1.677 V | bias XMPO3 | empty store |
+| tt | 1.545 V | monitor XMPI2 | return after a sag to 0.9 V |
+| ff_hot | 1.582 V | monitor XMPI2 | return after a sag to 0.9 V |
 
 ## Not changed
 
