@@ -13,8 +13,10 @@ XMPO CP H VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 ad=0.12 as=0.12 pd=1.42
 XMPI CG IB CP VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * hold CP at VDD while H is high
-* About 0.2 pF against the 7 fF gate of XMPO divides the H edge to some 50 mV.
+* About 0.2 pF against the 7 fF gate of XMPO divides the H edge to under 20 mV.
 XCP CP VDD sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+
+* pull CG down
 XMNI CG IB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMNO CG H VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
