@@ -7,14 +7,18 @@ XMPN NB IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=4 ad=0.29 as=0.29 pd=2.58 p
 XMNB NB NB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * compare the selected tap with REF
-* The pair is large because its Vt mismatch sets the threshold spread. The mirror is kept
-* small, since its gate node slews on a few nanoamps at ss_cold and a 1 pF gate held PG low
-* for over 10 us after a wake.
-XMT TAIL NB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM1 D1 VIN TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM2 O1 REF TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM3 D1 D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM4 O1 D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Pair and mirror are sized for speed. On a store falling at 0.2 V/us the tail current must
+* slew the pair's gate through the tap switch and swing O1 by a PMOS VSG, and at ss_cold, with
+* about 30 nA in the tail, a W=8 L=4 pair made PG fall 0.1 V late. At W=4 L=2 the rising
+* threshold still spreads by 11 mV (one sigma) under mismatch. A 1 pF mirror gate once held
+* PG low for over 10 us after a wake.
+* The tail is three NB units, which buys 25 mV of fall on the dropout at ss_cold for 46 nA
+* of quiescent current at tt.
+XMT TAIL NB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=3 L=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XM1 D1 VIN TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM2 O1 REF TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM3 D1 D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM4 O1 D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * gain up, O2 high below the threshold
 XM5 O2 O1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
