@@ -10,7 +10,7 @@ XMNB NB NB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=4 ad=0.29 as=0.29 pd=2.58 p
 * Pair and mirror are sized for speed. On a store falling at 0.2 V/us the tail current must
 * slew the pair's gate through the tap switch and swing O1 by a PMOS VSG, and at ss_cold, with
 * about 30 nA in the tail, a W=8 L=4 pair made PG fall 0.1 V late. At W=4 L=2 the rising
-* threshold still spreads by 11 mV (one sigma) under mismatch. A 1 pF mirror gate once held
+* threshold still spreads by 10 mV (one sigma) under mismatch. A 1 pF mirror gate once held
 * PG low for over 10 us after a wake.
 * The tail is three NB units, which buys 25 mV of fall on the dropout at ss_cold for 46 nA
 * of quiescent current at tt.
@@ -75,4 +75,11 @@ CWIRE_BD BD VSS 2f
 CWIRE_GA GA VSS 1f
 CWIRE_GOOD GOOD VSS 3f
 CWIRE_GOODB GOODB VSS 3f
+
+* load PG against its driver's gate kicks
+* The edges of GOODB inject the driver's channel charge into PG, which the kit inverter loads
+* with only a few femtofarads. On a return from a sag at ss_cold PG dipped to -0.25 V while
+* VOUT overshot to 1.42 V, and at its fall PG went up to 0.2 V above the store. About 50 fF
+* holds both kicks to a few tens of millivolts, and PG still rises in 30 ns at ss_cold.
+XCPG PG VSS sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 .ends pg_monitor
