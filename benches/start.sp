@@ -4,11 +4,14 @@ Bias start-up on supply ramps and sags
 .param vdd=1.2
 .param ka=1 kb=1 vlow=0.5
 .param ta=10u tchange=10u thold=50u trise=1u
+.param ripple=0 fripple=2meg
 
 * drive the supply with one shape for every case
 * It starts at ka*vdd, moves to vdd (kb=1) or to vlow (kb=0), holds, then returns to vdd.
-VDD VDD 0 PWL(0 {ka*vdd} {ta} {ka*vdd} {ta+tchange} {kb*vdd+(1-kb)*vlow}
+* VRIPPLE adds the rectifier's ripple on the slow ramps and is zero elsewhere.
+VDD VDD RIPPLE PWL(0 {ka*vdd} {ta} {ka*vdd} {ta+tchange} {kb*vdd+(1-kb)*vlow}
 + {ta+tchange+thold} {kb*vdd+(1-kb)*vlow} {ta+tchange+thold+trise} {vdd})
+VRIPPLE RIPPLE 0 SIN(0 {ripple} {fripple})
 
 * load each output with a diode-connected PMOS, like the limiter and monitor inputs
 VSENSEL VDD SRCL 0
@@ -92,8 +95,39 @@ foreach level 0.1 0.3 0.5 0.7 0.9
   end
 end
 
+* count OK's rising edges on slow rippled ramps from a zero state
+* OK is read high above half of VDD, once VDD is above 0.2 V and no longer swings through zero
+* with the ripple.
+* The rectifier's ripple is at 1.83 GHz, far faster than any detector node can follow. It is
+* stood in for at 2 MHz, which the detectors pass whole, and 5 mV of amplitude makes the
+* supply fall for part of every ripple period, since the ripple's slope exceeds the ramp's.
+set edges = 1
+foreach ramp 20u 100u
+  alterparam ka = 0
+  alterparam kb = 1
+  alterparam ta = 10n
+  alterparam tchange = $ramp
+  alterparam thold = 1u
+  alterparam trise = 1u
+  alterparam ripple = 5m
+  let tstop = $ramp + 30u
+  set tstop = "$&tstop"
+  reset
+  tran 25n $tstop 0 25n uic
+  let high = (v(ok) gt 0.5 * v(vdd)) and (v(vdd) gt 0.2)
+  let points = length(high)
+  let rises = floor(mean(high[1,points-1] gt high[0,points-2]) * (points - 1) + 0.5)
+  meas tran okend find v(ok) at=$tstop
+  echo "rippled ramp $ramp: OK rises $&rises times, OK $&okend V at the end"
+  if abs(rises - 1) > abs($edges - 1)
+    set edges = "$&rises"
+  end
+end
+
 * report the case furthest from one
 let ibias_ratio = $worst
 print ibias_ratio
+let ok_edges = $edges
+print ok_edges
 .endc
 .end

@@ -98,13 +98,27 @@ XMPK VN RUN VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 ad=0.122 as=0.122 pd
 XMPH T VSS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMNH T VN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* flag OK when RUN and T are both high
+* detect an idle core (IDLE high)
+* A dead core at ss_cold carries femtoamps, and below about 1 V its detector nodes only follow
+* the supply ramp through their capacitances, which leaves RUN at three quarters of VDD.
+* IDLE compares a VN copy (two units, the branch current) with a VP copy (one unit, a quarter),
+* so it falls as soon as the output sinks conduct. XCI (about 8 fF) outweighs the other couplings of
+* the node and holds it near VDD while no real current flows. A creeping core, where MP3
+* carries eight times the MN1 current, also reads idle.
+XMPI IDLE VP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNIA IDLE VN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNIB IDLE VN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCI IDLE VDD sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+
+* flag OK when RUN and T are both high and IDLE is low
 XMPO1 OKB RUN VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMPO2 OKB T VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMNO1 OKB RUN OKN VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMNO2 OKN T VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMPO3 OK OKB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMPO3 OKP OKB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMPO4 OK IDLE OKP VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMNO3 OK OKB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNO4 OK IDLE VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * add estimated wire loads
 CWIRE_DEADA_1 DEADA_1 VSS 1f
@@ -136,4 +150,6 @@ CWIRE_RUN RUN VSS 2f
 CWIRE_T T VSS 2f
 CWIRE_OKB OKB VSS 2f
 CWIRE_OKN OKN VSS 1f
+CWIRE_OKP OKP VSS 1f
+CWIRE_IDLE IDLE VSS 2f
 .ends bias
