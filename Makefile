@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG = signoff/hilwatt.toml
 SIM = signoff sim $(CONFIG)
 
-.PHONY: setup test rf signoff match layout pictures crossings weak-margin review-r1 review-r6 review-r8 review-e2 review-e3 review-e7
+.PHONY: setup test rf signoff match layout pictures crossings weak-margin review-r1 review-r6 review-r8 review-e2 review-e3 review-e7 bias-tempco
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
@@ -89,3 +89,14 @@ weak-margin: setup layout
 	for power in -15 -16 -17; do \
 	    $(SIM) rf --at prf_dbm=$$power $(WEAK) --samples 0 --out build/weak/m$$power -j 3; \
 	done
+
+# Bias resistor's temperature coefficient at the extremes, once with scale 1 and once with the kit's
+# coefficients (benches/tempco.toml). Wake runs alone, since it starts three simulations of its own.
+TEMPCO = build/tempco
+TEMPCO_SHORT = pg loop start
+
+bias-tempco: setup layout
+	$(SIM) $(TEMPCO_SHORT) dropout --corner ss_cold,ff_hot --samples 0 --out $(TEMPCO)/plain -j 2
+	$(SIM) wake --corner ss_cold,ff_hot --samples 0 --out $(TEMPCO)/plain_wake -j 1
+	signoff sim benches/tempco.toml $(TEMPCO_SHORT) dropout_tc --corner ss_cold_tc,ff_hot_tc --samples 0 --out $(TEMPCO)/kit -j 2
+	signoff sim benches/tempco.toml wake_tc --corner ss_cold_tc,ff_hot_tc --samples 0 --out $(TEMPCO)/kit_wake -j 1
