@@ -117,8 +117,9 @@ foreach ramp 20u 100u
   let high = (v(ok) gt 0.5 * v(vdd)) and (v(vdd) gt 0.2)
   let points = length(high)
   let rises = floor(mean(high[1,points-1] gt high[0,points-2]) * (points - 1) + 0.5)
+  let lowest = vecmin(high * v(vdd) + (1 - high) * 10)
   meas tran okend find v(ok) at=$tstop
-  echo "rippled ramp $ramp: OK rises $&rises times, OK $&okend V at the end"
+  echo "rippled ramp $ramp: OK rises $&rises times, first high at VDD $&lowest V, OK $&okend V at the end"
   if abs(rises - 1) > abs($edges - 1)
     set edges = "$&rises"
   end

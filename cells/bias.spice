@@ -24,7 +24,11 @@ XMN2M VP VN RS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=4 ad=0.58 as=0.58 pd=4.58 p
 XMN2N VP VN RS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN2O VP VN RS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN2P VP VN RS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ngspice drops the kit's temperature coefficient of res_xhigh_po, so a testbench can scale
+* RS by hand through bias_res_scale (1 by default, see benches/tempco.toml).
 XRS RS VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l={190*bias_res_scale}
+
 XMP3A VP VP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP3B VP VP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP3C VP VP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
