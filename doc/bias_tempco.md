@@ -30,7 +30,7 @@ An ngspice deck (pg, loop, start) receives the corner's params after the cells, 
 
 ## Results
 
-Each figure comes from `make bias-tempco` (runs in `build/tempco/plain`, `plain_wake`, `kit` and `kit_wake`), with the bias, divider, monitor, limiter OTA and clamp from their schematics. The dropout, wake and loop testbenches use the extracted rectifier stage and shunt.
+Each figure comes from `make bias-tempco` (runs in `build/tempco/plain`, `plain_wake`, `kit` and `kit_wake`), with the bias, divider, monitor, limiter OTA and clamp from their schematics. The dropout, wake and loop testbenches use the extracted rectifier stage and shunt. In the scaled columns the dropout and wake figures are printed as `dropout_tc` and `wake_tc`, which no row judges, so compare them with the limits by hand.
 
 | Row | Figure | Limit | ss_cold, scale 1 | ss_cold, scale 1.18171 | ff_hot, scale 1 | ff_hot, scale 0.87052 |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -43,4 +43,4 @@ Each figure comes from `make bias-tempco` (runs in `build/tempco/plain`, `plain_
 | `function` | `wake.awake` | 1 | 1 | 1 | 1 | 1 |
 | `wake_stress` | `wake.vpair_max_v` | at most 1.95 V | 1.669 V | 1.628 V | 1.580 V | 1.561 V |
 
-The power-good thresholds do not move, since the monitor compares ratios against VREF. The loop's phase margin at ff_hot falls by 2.1 deg as the larger bias current moves the OTA's poles, and stays 2.5 deg above its limit. The dropout figure at ss_cold falls by 23 mV with the smaller cold bias current, which slows the comparator further. This row is missed at ss_cold with scale 1 as well and stands on the pending list. Every wake ends awake, and the largest terminal pair moves by no more than 41 mV. No row that was met moves out.
+The power-good thresholds do not move, since the monitor compares ratios against VREF. The loop's phase margin at ff_hot falls by 2.1 deg with the larger hot bias current and stays 2.5 deg above its limit. The dropout figure at ss_cold falls by 23 mV with the smaller cold bias current. This row is missed at ss_cold with scale 1 as well and stands on the pending list. Every wake ends awake, and the largest terminal pair moves by no more than 41 mV. No row that was met moves out.
