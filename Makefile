@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG = signoff/hilwatt.toml
 SIM = signoff sim $(CONFIG)
 
-.PHONY: setup test rf signoff match layout pictures crossings weak-margin review-r1 review-r6 review-r8 review-e2 review-e3 review-e7 resonance weak-wake
+.PHONY: setup test rf signoff match layout pictures crossings weak-margin review-r1 review-r6 review-r8 review-e2 review-e3 review-e7 resonance weak-wake bias-tempco
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
@@ -99,3 +99,19 @@ resonance: setup layout
 # Wake from an empty store at -14 dBm with 3 uA, 100 us at every corner (over an hour)
 weak-wake: setup layout
 	$(SIM) wake_record $(MINUS14) --samples 0 --out build/weak_wake -j 3
+
+# Bias resistor's temperature coefficient at the extremes, once with scale 1 and once with the kit's
+# coefficients (benches/tempco.toml). Wake runs alone, since it starts three simulations of its own.
+# Every run is made before the target fails on a missed row.
+TEMPCO = build/tempco
+TEMPCO_SHORT = pg loop start
+
+bias-tempco: setup layout
+	status=0; \
+	$(SIM) $(TEMPCO_SHORT) dropout --corner ss_cold,ff_hot --samples 0 --out $(TEMPCO)/plain -j 2 || status=1; \
+	$(SIM) wake --corner ss_cold,ff_hot --samples 0 --out $(TEMPCO)/plain_wake -j 1 || status=1; \
+	signoff sim benches/tempco.toml $(TEMPCO_SHORT) dropout_tc --corner ss_cold_tc,ff_hot_tc --samples 0 \
+	    --out $(TEMPCO)/kit -j 2 || status=1; \
+	signoff sim benches/tempco.toml wake_tc --corner ss_cold_tc,ff_hot_tc --at prf_dbm=0 --at iload=20e-6 --samples 0 \
+	    --out $(TEMPCO)/kit_wake -j 1 || status=1; \
+	exit $$status
