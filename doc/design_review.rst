@@ -87,7 +87,7 @@ Second review
 Third review
 ------------
 
-The third review worked the first cut's own runs over the corners and their crossings. Each case names the circuit its figures come from. E4, E5 and E6 are not mended yet and stand on the sign-off's pending list.
+The third review worked the first cut's own runs over the corners and their crossings. Each case names the circuit its figures come from.
 
 .. list-table::
    :header-rows: 1
@@ -111,25 +111,25 @@ The third review worked the first cut's own runs over the corners and their cros
    * - E7
      - The limiter is slow at small shunt currents. From an empty store at -14 dBm (ss_cold) VOUT reached 1.366 V at 64 us before the limiter brought it back to 1.259 V at 80 us.
      - medium
-     - Cause: below the balance the OTA holds the gate near VSS, and the gate then slews about 0.4 V into the 5 pF Miller capacitor on the OTA's tail current (note "Limiter slow to catch a weak field"). The tail grows from 1.5 to 3 times IB and the tail replica of the shunt is lvt, so it adds current before the shunt conducts. Partly mended: the first overshoot remains.
-     - ``make review-e7``, run with the schematic shunt before it was drawn (``limstep``: a 200 kohm stand-in for the rectifier at -14 dBm with 2 uA of excess at 1.23 V). Peak and time above 1.26 V fall from 1.359 V and 24.2 us to 1.326 V and 13.6 us (tt), from 1.420 V and 38.3 us to 1.381 V and 17.3 us (ss_cold), and from 1.306 V and 17.2 us to 1.279 V and 10.8 us (ff_hot). The cost is within the rows: ``iq`` 0.92 uA, knee 1.67 nA (ff_hot), ``loop_stability`` 49.6 deg (ff_hot).
+     - Cause: below the balance the OTA holds the gate near VSS, and the gate then slews about 0.4 V into the 5 pF Miller capacitor on the OTA's tail current (note "Limiter slow to catch a weak field"). The tail grows from 1.5 to 3 times IB and the tail replica of the shunt is lvt, so it adds current before the shunt conducts. A slew boost in the OTA then adds about 20 times IB onto the gate once TAP is 6 to 8 mV above the reference (a pair of its own with a 10 % skewed mirror), through a follower that stops near the gate level where the shunt carries about 1 uA. The boost only lifts the gate and is off at every regulated point, so the OTA alone sets the knee, the full-load level and the loop. Partly mended: at ss_cold the first overshoot still leaves the band for a few microseconds.
+     - ``make review-e7`` (``limstep``: a 200 kohm stand-in for the rectifier at -14 dBm with 2 uA of excess at 1.23 V, extracted shunt). Peak and time above 1.26 V: first cut 1.359 V and 24.2 us (tt), 1.420 V and 38.3 us (ss_cold), 1.306 V and 17.2 us (ff_hot). With the tripled tail 1.326 V and 13.6 us, 1.381 V and 17.3 us, 1.279 V and 10.8 us. With the boost 1.259 V and 0 us, 1.286 V and 7.5 us, 1.248 V and 0 us, and over 30 mismatch samples at ss_cold 1.277 to 1.304 V and 6.3 to 9.4 us. The wake from an empty store at -14 dBm with RF is recorded in the table below (``make weak-wake``).
    * - E1
      - Power-good on RF dropout. RF is removed from a regulated store and the 20 uA load discharges it at 0.2 V/us. PG falls only at VOUT 0.864 V (tt) and 0.920 V (ff_hot), and at ss_cold it never falls, while the static falling threshold is 1.02 V.
      - high
-     - Cause: TAPF sees about 2.4 Mohm against the comparator's input and lags the falling store by about 0.7 us. A speed-up capacitor across the divider's top resistor (0.8 pF in ``pg_div``) carries a fast fall straight to the tap, and the static thresholds are unchanged. Partly mended: at ss_cold the comparator's own delay at its cold bias current remains.
-     - ``dropout`` (project row ``pg_dropout``: VOUT at PG's single fall at least 0.95 V). First cut: 0.851 V (tt), no fall (ss_cold), 0.914 V (ff_hot). With 0.4 pF: 0.975, 0.885 and 0.965 V. With 0.8 pF: 0.997 V (tt) and 0.973 V (ff_hot) are met, and 0.916 V at ss_cold is missed and pending. ``pg``: rising threshold 1.1007 V and hysteresis 80.0 mV at tt, as before. All from ``signoff sim signoff/hilwatt.toml dropout --samples 0`` and ``pg``, schematic monitor.
+     - Two causes. TAPF sees about 2.4 Mohm against the comparator's input and lagged the falling store by about 0.7 us, so a speed-up capacitor across the divider's top resistor (0.8 pF in ``pg_div``) now carries a fast fall straight to the tap. Then, at ss_cold, the comparator's tail carries only about 26 nA near 1 V, and it had to swing the large pair's and mirror's capacitance through 0.45 V (note "Power-good late on RF dropout"). The pair is now W=4 L=2, the mirror W=2 L=2, and the tail four NB units instead of two. The static thresholds are unchanged.
+     - ``dropout`` (project row ``pg_dropout``: VOUT at PG's single fall at least 0.95 V), extracted stage and shunt, schematic monitor. First cut: 0.851 V (tt), no fall (ss_cold), 0.914 V (ff_hot). With 0.4 pF: 0.975, 0.885 and 0.965 V. With 0.8 pF: 0.997, 0.916 and 0.973 V. With the faster comparator: 1.053, 1.037 and 1.011 V, 1.040 V at the crossing of ss with low R and C, and 0.981 to 1.065 V over 30 mismatch samples at ss_cold. ``pg`` over 30 samples: rising threshold 1.0879 to 1.1297 V and hysteresis at least 77.9 mV. ``iq`` rises by 0.11 uA. All from ``signoff sim signoff/hilwatt.toml dropout`` and ``pg`` on the monitor before the merge with the E4, E6 and E7 mends. The row's figures on the whole circuit are in the table of results.
    * - E4
      - ``wake_stress`` is 1.861 V at ss_cold, with lim_clamp's CG node coupled past a rail by XCB while VOUT overshoots, and PG floating above VOUT in the sag returns.
      - medium
-     - Not mended yet. It is listed open in the sign-off's pending list.
-     - The row's figure after this work is in the table of results.
+     - The runs showed other nodes than the ones named. In the clamp it was CP, between the NOR's two series PMOS: with OK high it floated, and the H edge drove it 0.31 V above VOUT through XMPO's gate, while CG stayed within its rails. The H device now sits on VDD and a 10 by 10 um MIM capacitor holds CP to VDD (note "Limiter clamp's NOR node coupled past VDD"). In the monitor, PG did not float above VOUT but was kicked about 0.25 V below VSS by its driver's gate on each rising edge, on a load of a few femtofarads. PG now carries a 5 by 5 um MIM capacitor to VSS (note "Power-good kicked past the rails by its own driver"). Partly mended: in the sag to 0.1 V the slew sensor's node S is still pulled to -0.6 V by its sense capacitor, and CG to -0.2 V at ff_hot by XCB. Both stay on the sign-off's pending list.
+     - ``wake`` on the clamp after the fix (``signoff sim signoff/hilwatt.toml wake --corner C``, extracted stage and shunt): CP stays within 17 mV above VOUT at every corner, and the largest pair is 1.677 V (ss_cold, bias XMPO3, empty store), 1.545 V (tt) and 1.582 V (ff_hot, monitor XMPI2, return after the sag to 0.9 V). On the monitor after its fix PG stays between -0.043 V and VOUT + 0.020 V at ss_cold. The row's figure on the whole circuit is in the table of results.
    * - E5
      - The kit's temperature coefficient of res_xhigh_po is dropped by ngspice, so the bias current is about 10 % lower at -40 C and 8 % higher at 85 C than simulated.
      - medium
-     - Not mended yet: the bias resistor has no bench parameter, and no testbench has been run with the coefficients applied. It is listed open.
-     - None run.
+     - The kit's tc1 also carries a term in the sheet resistance, -5e-7 rs, which makes the resistance 18 % higher at ss_cold and 13 % lower at ff_hot. The bias resistor takes a scale parameter, ``bias_res_scale`` (1 in the cell), and ``benches/tempco.toml`` adds the corners ``ss_cold_tc`` and ``ff_hot_tc`` with the kit's full coefficients. The Python testbenches get the scale through ``benches/tempco.py``.
+     - ``make bias-tempco``, recorded in "Bias resistor temperature coefficient". No row moves out. The loop's margin at ff_hot falls by about 2 deg and the dropout figure at ss_cold by about 23 mV.
    * - E6
      - The bias block's OK flag falls back for 4.6 us during a slow wake at ss_cold, -14 dBm, 3 uA.
      - medium
-     - Not mended yet, and no testbench counts OK's edges. It is listed open.
-     - None run.
+     - Cause: the first rise was false. On a slow ramp at ss_cold the dead core carries femtoamps up to about 1 V, so the detector nodes only follow the supply through their capacitances and RUN reads high. When the dead-core detector finally acts, OK falls and the kick fires. A latch would have held that false OK. An IDLE detector (a VN copy of the core against a VP copy, held high by a small MIM capacitor to VDD until real current flows) now gates OK's output stage, so OK rises only once the core carries current (note "Bias OK flag rose with a dead core on a slow ramp").
+     - ``start`` now also ramps the bias from zero in 20 and 100 us with 5 mV of 2 MHz ripple and prints the count of OK's rising edges (project row ``bias_ok_edges``, exactly 1). The ripple stands in for the rectifier's 1.83 GHz ripple at a rate that the detector nodes follow whole, which is the harder case. Before: 2 edges at ss_cold, 1 at tt and ff_hot. After: 1 at every corner, ``startup`` 0.999998 at worst. The wake from an empty store at -14 dBm with RF is in the table below.

@@ -14,13 +14,14 @@ The supply is the `vdd` of the testbenches that take it (`start`, and `iq`, whos
 | Row | Limit | ss_hot | ff_cold | ss_lowrc | ff_hot_low |
 | --- | --- | --- | --- | --- | --- |
 | `leakage` | at most 200 nA | 23.0 nA | 100.6 nA | 23.0 nA | 100.6 nA |
-| `iq` | at most 2 uA | 0.904 uA | 0.920 uA | 0.782 uA | 1.387 uA |
-| `pg_rise` | 1.04 to 1.16 V | 1.1007 V | 1.1008 V | 1.1007 V | 1.1022 V |
-| `pg_hyst` | at least 50 mV | 80.0 mV | 80.2 mV | 80.5 mV | 79.9 mV |
-| `loop_stability` | at least 45 deg | 58.4 deg | 61.5 deg | 60.9 deg | 49.1 deg |
-| `startup` | at least 0.9 | 1.000000 | 0.999996 | 1.000000 | 0.999998 |
+| `iq` | at most 2 uA | 1.160 uA | 1.102 uA | 0.888 uA | 1.776 uA |
+| `pg_rise` | 1.04 to 1.16 V | 1.1034 V | 1.1026 V | 1.1027 V | 1.1085 V |
+| `pg_hyst` | at least 50 mV | 79.7 mV | 80.0 mV | 80.2 mV | 80.1 mV |
+| `loop_stability` | at least 45 deg | 58.8 deg | 60.9 deg | 61.5 deg | 49.5 deg |
+| `startup` | at least 0.9 | 1 | 1 | 1 | 1 |
+| `bias_ok_edges` | exactly 1 | 1 | 1 | 1 | 1 |
 | `limiter_knee` | at most 30 nA | 0.678 nA | 0.029 nA | 0.029 nA | 1.675 nA |
 | `limiter_full_load` | at most 1.247 V | 1.2315 V | 1.2310 V | 1.2353 V | 1.2282 V |
-| `pg_dropout` | at least 0.95 V | 0.9857 V | 1.0049 V | 0.9386 V, missed | 0.9728 V |
+| `pg_dropout` | at least 0.95 V | 1.0479 V | 1.0599 V | 1.0402 V | 1.0104 V |
 
-Every block works at every crossing. The one miss is `pg_dropout` at `ss_lowrc`, where the power-good comparator is slowest, as at `ss_cold` (0.916 V). Both are the same open case of the design review (E1), and the row is on the pending list. The mismatch rows (`limiter_load_mismatch` on `limreg`) were not run here, and neither were the RF testbenches (`rf`, `wake`).
+These figures are from the run of `make crossings` after the third review's mends (E1, E4, E6, E7), which took 4 minutes on two cores. Every block works at every crossing and every row is met. The run before those mends had missed `pg_dropout` at `ss_lowrc` (0.9386 V), where the power-good comparator was slowest. The quiescent current at `ff_hot_low` (1.776 uA) is the highest of any corner; the `iq` row itself is stated at tt. The mismatch rows (`limiter_load_mismatch` on `limreg`) were not run here, and neither were the RF testbenches (`rf`, `wake`).
