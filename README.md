@@ -49,7 +49,15 @@ Every figure below is from the CI run of `signoff run signoff/hilwatt.toml` (`.c
 
 The drawn blocks' own rows are in the document "Layout": the stage's reverse current at 85 C (70.46 nA at ff_hot, at most 100 nA) and the shunt's full-load current (0.75018 mA at ss_cold, at least 0.75 mA), both from `signoff run` on `signoff/rect_stage.toml` and `signoff/shunt.toml`, extracted.
 
-The weak rows hold down to these input powers with 3 uA (schematic stage, `signoff sim signoff/hilwatt.toml rf --at prf_dbm=P --at rload=1e12 --at iload=3e-6` before the stage was drawn): tt -15 dBm (1.2298 V, -16 dBm gives 0.979 V), ss_cold -14 dBm (1.2287 V, -15 dBm gives 0.604 V, stalled below the bias start-up), and ff_hot -17 dBm (1.1928 V). On the extracted stage they have not been measured again (`make weak-margin`).
+The weak rows hold down to these input powers with 3 uA, on the extracted stage and shunt (`make weak-margin`, that is `signoff sim signoff/hilwatt.toml rf --at prf_dbm=P --at rload=1e12 --at iload=3e-6 --corner C`, run before the third review's mends to the limiter, monitor and bias):
+
+| Corner | Lowest power that holds | One decibel below | Lower still |
+| --- | --- | --- | --- |
+| tt | -15 dBm (1.2272 V) | -16 dBm, 1.1220 V, misses `weak_vout` | -17 dBm, 0.370 V |
+| ss_cold | -14 dBm (1.2278 V) | -15 dBm, 0.785 V, PG low (0.783 V after the mends) | -16 and -17 dBm, no balance |
+| ff_hot | -17 dBm (1.1692 V) | | |
+
+At ss_cold the weak rows have one decibel of margin. The match's resonance moves from 892 MHz (ff_hot) to 935 MHz (ss_cold) as the chip's input capacitance changes, which costs at most 0.15 dB of input power at 915 MHz (`make resonance`, recorded in "Antenna match tuning").
 
 ## Pins
 
@@ -80,7 +88,7 @@ make rf
 make test
 ```
 
-`make signoff` runs the whole sign-off, and `.ci/run` does what CI does: it installs the packages, runs `make test`, draws the layouts with `make layout`, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. One whole CI run in a clean clone with an empty HOME took 1351 s (22.5 minutes) on 8 cores, 1332 s of it in `signoff run signoff/hilwatt.toml` and 11 s in the two drawn blocks' configurations. The checks of the design review are `make review-r1`, `make review-r6`, `make review-r8`, `make review-e2`, `make review-e3` and `make review-e7`, recorded in the Design review. `make crossings` runs the blocks' short testbenches at the crossings of the specification's ranges, recorded in "Crossings", `make weak-margin` runs the weak rows below their input power, and `make match` tunes the match again on the extracted stage.
+`make signoff` runs the whole sign-off, and `.ci/run` does what CI does: it installs the packages, runs `make test`, draws the layouts with `make layout`, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. One whole CI run in a clean clone with an empty HOME took 1351 s (22.5 minutes) on 8 cores, 1332 s of it in `signoff run signoff/hilwatt.toml` and 11 s in the two drawn blocks' configurations. The checks of the design review are `make review-r1`, `make review-r6`, `make review-r8`, `make review-e2`, `make review-e3` and `make review-e7`, recorded in the Design review. `make crossings` runs the blocks' short testbenches at the crossings of the specification's ranges, recorded in "Crossings", `make weak-margin` runs the weak rows below their input power, `make resonance` reads the chip's input impedance and the match's resonance at every corner, `make weak-wake` records a wake from an empty store at -14 dBm with 3 uA (over an hour), `make bias-tempco` applies the bias resistor's temperature coefficient by hand (recorded in "Bias resistor temperature coefficient"), and `make match` tunes the match again on the extracted stage.
 
 ## Layout of the repository
 
