@@ -127,7 +127,7 @@ The third review worked the first cut's own runs over the corners and their cros
      - The kit's temperature coefficient of res_xhigh_po is dropped by ngspice, so the bias current is about 10 % lower at -40 C and 8 % higher at 85 C than simulated.
      - medium
      - The kit's tc1 also carries a term in the sheet resistance, -5e-7 rs, which makes the resistance 18 % higher at ss_cold and 13 % lower at ff_hot. The bias resistor takes a scale parameter, ``bias_res_scale`` (1 in the cell), and ``benches/tempco.toml`` adds the corners ``ss_cold_tc`` and ``ff_hot_tc`` with the kit's full coefficients. The Python testbenches get the scale through ``benches/tempco.py``.
-     - ``make bias-tempco``, recorded in "Bias resistor temperature coefficient". No row moves out. The loop's margin at ff_hot falls by about 2 deg and the dropout figure at ss_cold by about 23 mV.
+     - ``make bias-tempco``, recorded in "Bias resistor temperature coefficient". No row moves out. The loop's margin at ff_hot falls by 2.1 deg to 48.09 deg, and the dropout figure at ss_cold by 5 mV to 1.0323 V.
    * - E6
      - The bias block's OK flag falls back for 4.6 us during a slow wake at ss_cold, -14 dBm, 3 uA.
      - medium
