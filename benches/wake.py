@@ -118,9 +118,10 @@ def main():
         seconds = harvest.STORE * (REST_VOLTS - level) / iload
         deck = harvest.macro_deck(f"sag to {level} V", header, resting, every, seconds, rf_on=0, points_per_cycle=0.2)
 
-        # Integrate the sag by Gear, because with RF off the stages let go near 0.13 V (tt, extracted
-        # stage) and trapezoidal steps on the match's L and C collapse there
-        deck = (deck[0] + "\n.option method=gear", deck[1])
+        # Integrate the sag by Gear with a 1 Tohm shunt on every node, because with RF off the stages
+        # let go near 0.13 V (tt, extracted stage) and the step control collapses on the match's coil
+        # node there. The shunt carries 1 pA per volt against the 20 uA load.
+        deck = (deck[0] + "\n.option method=gear rshunt=1e12", deck[1])
         waves = harvest.run_spice(deck[0], folder, f"sag{level}", deck[1], fixes)[0]
         harvest.check_start(waves, REST_VOLTS)
         state = end_state(waves)
