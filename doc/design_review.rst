@@ -133,3 +133,40 @@ The third review worked the first cut's own runs over the corners and their cros
      - medium
      - Cause: the first rise was false. On a slow ramp at ss_cold the dead core carries femtoamps up to about 1 V, so the detector nodes only follow the supply through their capacitances and RUN reads high. When the dead-core detector finally acts, OK falls and the kick fires. A latch would have held that false OK. An IDLE detector (a VN copy of the core against a VP copy, held high by a small MIM capacitor to VDD until real current flows) now gates OK's output stage, so OK rises only once the core carries current (note "Bias OK flag rose with a dead core on a slow ramp").
      - ``start`` now also ramps the bias from zero in 20 and 100 us with 5 mV of 2 MHz ripple and prints the count of OK's rising edges (project row ``bias_ok_edges``, exactly 1). The ripple stands in for the rectifier's 1.83 GHz ripple at a rate that the detector nodes follow whole, which is the harder case. Before: 2 edges at ss_cold, 1 at tt and ff_hot. After: 1 at every corner, ``startup`` 0.999998 at worst. The wake from an empty store at -14 dBm with RF is in the table below.
+
+The slow wake of E6 and E7 was recorded with ``make weak-wake`` after the mends: the macro behind the antenna and match at -14 dBm with 3 uA, from an empty store, for 100 us at every corner, with the extracted stage and shunt and the other blocks from their schematics. VOUT is read as its mean over each carrier cycle, the band is 1.14 to 1.26 V, and the settling time is the end of the last cycle outside it. The run took 87 minutes on three cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - OK rises
+     - PG rises
+     - Peak VOUT
+     - Time above 1.26 V
+     - In the band from
+     - VOUT at 100 us
+   * - tt
+     - once, 10.20 us
+     - once, 11.41 us
+     - 1.2869 V
+     - 1.25 us
+     - 14.34 us
+     - 1.2277 V
+   * - ss_cold
+     - once, 23.28 us
+     - once, 25.03 us
+     - 1.3202 V
+     - 5.55 us
+     - 33.29 us
+     - 1.2280 V
+   * - ff_hot
+     - once, 6.04 us
+     - once, 8.78 us
+     - 1.2414 V
+     - 0 us
+     - 10.00 us
+     - 1.2266 V
+
+Before the mends, at ss_cold the same case had OK rising twice and VOUT at 1.366 V at 64 us, back in the band only at 80 us.
+
