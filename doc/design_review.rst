@@ -168,5 +168,5 @@ The slow wake of E6 and E7 was recorded with ``make weak-wake`` after the mends:
      - 10.00 us
      - 1.2266 V
 
-Before the mends, at ss_cold the same case had OK rising twice and VOUT at 1.366 V at 64 us, back in the band only at 80 us.
+The findings E6 and E7 had reported the same case at ss_cold before the mends, with OK rising twice and VOUT at 1.366 V at 64 us, back in the band only at 80 us.
 
