@@ -18,34 +18,35 @@ The rectifier is three cross-coupled differential-drive stages (Wong and Chen, *
 
 ## Results
 
-Every figure below is from the CI run of `signoff run signoff/hilwatt.toml` (`.ci/run` in a clean clone) over the corners tt (27 C), ss_cold (ss, -40 C, high R and C) and ff_hot (ff, 85 C, low R and C). The rectifier stage and the shunt are simulated from their extracted layouts wherever a testbench holds them, and the other blocks are schematics with estimated wire loads. The source column says which. The worst figure is given with the corner that made it. The run ends SIGNOFF OPEN, with two rows pending.
+Every figure below is from the CI run of `signoff run signoff/hilwatt.toml` (`.ci/run` in a clean clone) over the corners tt (27 C), ss_cold (ss, -40 C, high R and C) and ff_hot (ff, 85 C, low R and C). The rectifier stage and the shunt are simulated from their extracted layouts wherever a testbench holds them, and the other blocks are schematics with estimated wire loads. The source column says which. The worst figure is given with the corner that made it. The run ends SIGNOFF OPEN, with one row pending.
 
 | Row | What | Limit | Worst figure | Corner | Status | Source |
 | --- | --- | --- | --- | --- | --- | --- |
-| `pce` | PCE at -10 dBm into 33 kohm | at least 25 % | 31.73 % | ss_cold | met | extracted stage and shunt |
-| `pce_stretch` | PCE at -10 dBm into 33 kohm, typical (stretch) | at least 38 % | 44.05 % | tt | met | extracted stage and shunt |
-| `weak_vout` | Output at -14 dBm, 3 uA | at least 1.16 V | 1.2267 V | ff_hot | met | extracted stage and shunt |
+| `pce` | PCE at -10 dBm into 33 kohm | at least 25 % | 31.58 % | ss_cold | met | extracted stage and shunt |
+| `pce_stretch` | PCE at -10 dBm into 33 kohm, typical (stretch) | at least 38 % | 43.46 % | tt | met | extracted stage and shunt |
+| `weak_vout` | Output at -14 dBm, 3 uA | at least 1.16 V | 1.2266 V | ff_hot | met | extracted stage and shunt |
 | `weak_pg` | Power-good at -14 dBm, 3 uA | high | high | every corner | met | extracted stage and shunt |
 | `regulation` | Output from -6 to 0 dBm at 20 uA | 1.14 to 1.26 V | 1.2318 V | ss_cold, 0 dBm | met | extracted stage and shunt |
 | `stress` | Largest terminal pair, -6 to 0 dBm at 20 uA | at most 1.95 V | 1.307 V | ss_cold, 0 dBm | met | extracted stage and shunt |
 | `function_tt` | Wakes at 0 dBm, 20 uA, typical | awake | awake | tt | met | extracted stage and shunt |
 | `function` | Wakes at 0 dBm, 20 uA | awake | awake | every corner | met | extracted stage and shunt |
-| `wake_stress` | Largest terminal pair while waking | at most 1.95 V | 1.795 V (lim_clamp's XMPO, waking from empty) | ss_cold | met | extracted stage and shunt |
+| `wake_stress` | Largest terminal pair while waking | at most 1.95 V | 1.535 V (the bias block's XMPO4, waking from empty) | ss_cold | met | extracted stage and shunt |
 | `leakage` | Reverse leakage from 1.2 V, RF off, 85 C | at most 200 nA | 100.6 nA | ff_hot | met | extracted stage and shunt |
-| `leakage_mismatch` | The same, 20 mismatch samples | at most 200 nA | 40.4 nA | tt | met | extracted stage and shunt |
-| `iq` | Limiter and monitor quiescent current at 1.0 V | at most 2 uA | 0.92 uA | tt | met | extracted shunt |
-| `pg_rise` | Power-good rising threshold | 1.04 to 1.16 V | 1.1022 V | ff_hot | met | schematic |
-| `pg_rise_mismatch` | The same, 30 mismatch samples | 1.04 to 1.16 V | 1.0861 to 1.1172 V | tt | met | schematic |
-| `pg_hyst` | Power-good hysteresis | at least 50 mV | 79.9 mV | ff_hot | met | schematic |
-| `pg_hyst_mismatch` | The same, 30 mismatch samples | at least 50 mV | 77.2 mV | tt | met | schematic |
-| `loop_stability` | Limiter phase margin, worst of three points | at least 45 deg | 49.6 deg | ff_hot | met | extracted shunt |
+| `leakage_mismatch` | The same, 20 mismatch samples | at most 200 nA | 41.9 nA | tt | met | extracted stage and shunt |
+| `iq` | Limiter and monitor quiescent current at 1.0 V | at most 2 uA | 1.144 uA | tt | met | extracted shunt |
+| `pg_rise` | Power-good rising threshold | 1.04 to 1.16 V | 1.1085 V | ff_hot | met | schematic |
+| `pg_rise_mismatch` | The same, 30 mismatch samples | 1.04 to 1.16 V | 1.0866 to 1.1272 V | tt | met | schematic |
+| `pg_hyst` | Power-good hysteresis | at least 50 mV | 79.8 mV | tt | met | schematic |
+| `pg_hyst_mismatch` | The same, 30 mismatch samples | at least 50 mV | 77.6 mV | tt | met | schematic |
+| `loop_stability` | Limiter phase margin, worst of three points | at least 45 deg | 50.2 deg | ff_hot | met | extracted shunt |
 | `startup` | Bias current after ramps and sags over its started value | at least 0.9 | 0.999998 | ff_hot | met | schematic |
 | `model_agreement` | Model PCE against the transistors at -14 and -10 dBm | at most 3 pp | none |  | pending: the model is not built yet | model |
 | `limiter_knee` | Shunt current at VOUT = 1.20 V (project row) | at most 30 nA | 1.67 nA | ff_hot | met | extracted shunt |
-| `limiter_knee_mismatch` | The same, 30 mismatch samples (project row) | at most 30 nA | 2.11 nA | ff_hot | met | extracted shunt |
+| `limiter_knee_mismatch` | The same, 30 mismatch samples (project row) | at most 30 nA | 2.57 nA | ff_hot | met | extracted shunt |
 | `limiter_full_load` | VOUT at 0.75 mA shunt current (project row) | at most 1.247 V | 1.2353 V | ss_cold | met | extracted shunt |
-| `limiter_load_mismatch` | Settled VOUT at full load, 30 mismatch samples (project row) | 1.14 to 1.26 V | 1.2309 to 1.2422 V | ss_cold | met | extracted shunt |
-| `pg_dropout` | VOUT at power-good's single fall on RF dropout, 20 uA (project row) | at least 0.95 V | 0.916 V | ss_cold | pending: missed at ss_cold (tt 0.997 V, ff_hot 0.973 V met) | extracted stage and shunt |
+| `limiter_load_mismatch` | Settled VOUT at full load, 30 mismatch samples (project row) | 1.14 to 1.26 V | 1.2277 to 1.2452 V | ss_cold | met | extracted shunt |
+| `bias_ok_edges` | Rising edges of the bias OK flag on slow rippled ramps (project row) | exactly 1 | 1 | every corner | met | schematic |
+| `pg_dropout` | VOUT at power-good's single fall on RF dropout, 20 uA (project row) | at least 0.95 V | 1.0104 V | ff_hot | met (ss_cold 1.037 V, tt 1.053 V) | extracted stage and shunt |
 
 The drawn blocks' own rows are in the document "Layout": the stage's reverse current at 85 C (70.46 nA at ff_hot, at most 100 nA) and the shunt's full-load current (0.75018 mA at ss_cold, at least 0.75 mA), both from `signoff run` on `signoff/rect_stage.toml` and `signoff/shunt.toml`, extracted.
 
@@ -88,7 +89,7 @@ make rf
 make test
 ```
 
-`make signoff` runs the whole sign-off, and `.ci/run` does what CI does: it installs the packages, runs `make test`, draws the layouts with `make layout`, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. One whole CI run in a clean clone with an empty HOME took 1351 s (22.5 minutes) on 8 cores, 1332 s of it in `signoff run signoff/hilwatt.toml` and 11 s in the two drawn blocks' configurations. The checks of the design review are `make review-r1`, `make review-r6`, `make review-r8`, `make review-e2`, `make review-e3` and `make review-e7`, recorded in the Design review. `make crossings` runs the blocks' short testbenches at the crossings of the specification's ranges, recorded in "Crossings", `make weak-margin` runs the weak rows below their input power, `make resonance` reads the chip's input impedance and the match's resonance at every corner, `make weak-wake` records a wake from an empty store at -14 dBm with 3 uA (over an hour), `make bias-tempco` applies the bias resistor's temperature coefficient by hand (recorded in "Bias resistor temperature coefficient"), and `make match` tunes the match again on the extracted stage.
+`make signoff` runs the whole sign-off, and `.ci/run` does what CI does: it installs the packages, runs `make test`, draws the layouts with `make layout`, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. One whole CI run in a clean clone with an empty HOME took 1392 s (23.2 minutes) on 8 cores, 1373 s of it in `signoff run signoff/hilwatt.toml` and 13 s in the two drawn blocks' configurations. The checks of the design review are `make review-r1`, `make review-r6`, `make review-r8`, `make review-e2`, `make review-e3` and `make review-e7`, recorded in the Design review. `make crossings` runs the blocks' short testbenches at the crossings of the specification's ranges, recorded in "Crossings", `make weak-margin` runs the weak rows below their input power, `make resonance` reads the chip's input impedance and the match's resonance at every corner, `make weak-wake` records a wake from an empty store at -14 dBm with 3 uA (over an hour), `make bias-tempco` applies the bias resistor's temperature coefficient by hand (recorded in "Bias resistor temperature coefficient"), and `make match` tunes the match again on the extracted stage.
 
 ## Layout of the repository
 
@@ -106,16 +107,17 @@ make test
 
 | Testbench | What it runs | Figures |
 | --- | --- | --- |
-| `rf` | the macro behind the antenna and match. Each trial holds VOUT at a precharge through a bench source and reads the source's mean current over the last 100 of 300 RF cycles, which is the current a free store would take there. A trial continues from its own window means until its last two 100-cycle windows agree within 1 % of the load current, or prints nothing. The first trial starts V1 and V2 at thirds, and later ones start from the nearest settled trial, scaled. The search brackets the balance against the current that load, limiter, monitor and bias draw with RF off (from operating points), stops below 1 % of the load current within six trials, and prints nothing otherwise, saying so where the store loses current even at 0.05 V. PCE counts the held store's current as its energy change. `--carrier` sets the RF frequency. | `pce_pct`, `vout_v`, `pg_high`, `vpair_max_v` |
+| `rf` | the macro behind the antenna and match. Each trial holds VOUT at a precharge through a bench source and reads the source's mean current over the last 100 of 300 RF cycles, which is the current a free store would take there. A trial continues from its own window means until its last two 100-cycle windows agree within 1 % of the load current, or prints nothing. The first trial starts V1 and V2 at thirds, and later ones start from the nearest settled trial, scaled. The search brackets the balance against the current that load, limiter, monitor and bias draw with RF off (from operating points), stops below 1 % of the load current within six trials, and prints nothing otherwise, saying so where the store loses current even at 0.05 V. PCE counts the held store's current as its energy change. `--carrier` sets the RF frequency, and `--impedance` also prints the chip's input impedance and the match's resonance. | `pce_pct`, `vout_v`, `pg_high`, `vpair_max_v` |
 | `wake` | the macro at 0 dBm and 20 uA: 10 us from an empty store, RF returning onto a store resting at 1.2 V, and RF returning after the load has let the store sag to 0.1, 0.5 and 0.9 V | `awake`, `vpair_max_v` |
 | `leak` | chain, shunt and clamp from a 1.2 V store with RF off, every stage started resolved, after a 50 us settling transient | `ileak_na` |
 | `iq` | limiter, monitor and bias at VOUT = 1.0 V, from a transient | `iq_ua` |
 | `pg` | bias, divider and monitor on a slow VOUT ramp up and down, PG loading a kit inverter | `vrise_v`, `hyst_mv` |
 | `loop` | limiter loop gain by double injection at the shunt gate, at 1 uA, 60 uA and full load | `pm_deg` |
-| `start` | the bias on 1 us and 1 ms ramps from zero and after sags to 0.1 to 0.9 V | `ibias_ratio` |
+| `start` | the bias on 1 us and 1 ms ramps from zero and after sags to 0.1 to 0.9 V, and on 20 and 100 us ramps from zero with 5 mV of 2 MHz ripple | `ibias_ratio`, `ok_edges` |
 | `limiter_dc`, `limreg` | the limiter's knee and full-load balance, and its settled VOUT at full load | `ishunt_120_na`, `vout_full_v`, `vout_v` |
 | `dropout` | the macro with RF removed from a resting 1.23 V store, 20 uA discharging it to 0.6 V | `vout_pg_fall_v` (printed only when PG falls exactly once) |
 | `limstep` | the limiter and bias on a 200 kohm stand-in for the rectifier at -14 dBm with 2 uA of excess, rising through the balance | `peak_v`, `above_us` (no row) |
+| `wake_record` | the macro from an empty store for 100 us, run by `make weak-wake` at -14 dBm and 3 uA: the overshoot, the settling into the band and the rising edges of OK and PG | `peak_v`, `above_band_us`, `settle_us`, `ok_edges`, `pg_edges`, `pg_rise_us` (no row) |
 | `stage_leak` (stage configuration) | one extracted stage at 0.4 V, RF pins at ground, resolved start, 85 C | `ileak_na` |
 | `shunt_iv` (shunt configuration) | the extracted shunt with D at 1.23 V and the gate at 0.8117 V | `id_ma` |
 
