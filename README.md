@@ -48,6 +48,8 @@ Every figure below is from the CI run of `signoff run signoff/hilwatt.toml` (`.c
 | `bias_ok_edges` | Rising edges of the bias OK flag on slow rippled ramps (project row) | exactly 1 | 1 | every corner | met | schematic |
 | `pg_dropout` | VOUT at power-good's single fall on RF dropout, 20 uA (project row) | at least 0.95 V | 1.0104 V | ff_hot | met (ss_cold 1.037 V, tt 1.053 V) | extracted stage and shunt |
 
+Two findings of the design review's third review are mended only in part and stand on `signoff/pending`: in the wake testbench's sag to 0.1 V two limiter nodes are still pulled below VSS through their capacitors to VDD (E4), and on a weak wake at ss_cold the output still overshoots the band for a few microseconds (E7). No row is missed by either.
+
 The drawn blocks' own rows are in the document "Layout": the stage's reverse current at 85 C (70.46 nA at ff_hot, at most 100 nA) and the shunt's full-load current (0.75018 mA at ss_cold, at least 0.75 mA), both from `signoff run` on `signoff/rect_stage.toml` and `signoff/shunt.toml`, extracted.
 
 The weak rows hold down to these input powers with 3 uA, on the extracted stage and shunt (`make weak-margin`, that is `signoff sim signoff/hilwatt.toml rf --at prf_dbm=P --at rload=1e12 --at iload=3e-6 --corner C`, run before the third review's mends to the limiter, monitor and bias):
