@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG = signoff/hilwatt.toml
 SIM = signoff sim $(CONFIG)
 
-.PHONY: setup test rf signoff match layout pictures crossings weak-margin review-r1 review-r6 review-r8 review-e2 review-e3 review-e7 resonance weak-wake bias-tempco
+.PHONY: setup test rf signoff match layout pictures crossings weak-margin review-r1 review-r6 review-r8 review-e2 review-e3 review-e7 resonance weak-wake bias-tempco model-curves
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
@@ -114,4 +114,18 @@ bias-tempco: setup layout
 	    --out $(TEMPCO)/kit -j 2 || status=1; \
 	signoff sim benches/tempco.toml wake_tc --corner ss_cold_tc,ff_hot_tc --at prf_dbm=0 --at iload=20e-6 --samples 0 \
 	    --out $(TEMPCO)/kit_wake -j 1 || status=1; \
+	exit $$status
+
+# Model parameters at every corner from the model testbench, then the datasheet's model curves and loss
+# budget. The testbench starts five simulations of its own, so the corners run one after another.
+MODEL_CORNERS = tt ss_cold ff_hot
+
+model-curves: setup layout
+	status=0; \
+	for corner in $(MODEL_CORNERS); do \
+	    $(SIM) model --corner $$corner --samples 0 --out build/model/$$corner -j 1 || status=1; \
+	    cp build/model/$$corner/spec/model/$$corner/model_parameters.json doc/model/parameters_$$corner.json || status=1; \
+	    cp build/model/$$corner/spec/model/$$corner/model_record.json doc/model/record_$$corner.json || status=1; \
+	done; \
+	$(PYTHON) doc/plots/model_curves.py doc/model || status=1; \
 	exit $$status
