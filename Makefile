@@ -117,15 +117,13 @@ bias-tempco: setup layout
 	exit $$status
 
 # Model parameters at every corner from the model testbench, then the datasheet's model curves and loss
-# budget. The testbench starts five simulations of its own, so the corners run one after another.
-MODEL_CORNERS = tt ss_cold ff_hot
-
+# budget. Each corner's testbench starts five simulations of its own.
 model-curves: setup layout
 	status=0; \
-	for corner in $(MODEL_CORNERS); do \
-	    $(SIM) model --corner $$corner --samples 0 --out build/model/$$corner -j 1 || status=1; \
-	    cp build/model/$$corner/spec/model/$$corner/model_parameters.json doc/model/parameters_$$corner.json || status=1; \
-	    cp build/model/$$corner/spec/model/$$corner/model_record.json doc/model/record_$$corner.json || status=1; \
+	$(SIM) model --corner tt,ss_cold,ff_hot --samples 0 --out build/model/all -j 3 || status=1; \
+	for corner in tt ss_cold ff_hot; do \
+	    cp build/model/all/spec/model/$$corner/model_parameters.json doc/model/parameters_$$corner.json || status=1; \
+	    cp build/model/all/spec/model/$$corner/model_record.json doc/model/record_$$corner.json || status=1; \
 	done; \
 	$(PYTHON) doc/plots/model_curves.py doc/model || status=1; \
 	exit $$status

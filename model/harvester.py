@@ -253,7 +253,8 @@ class Harvester:
 
     def point(self, prf_dbm, rload, iload):
         """PCE, ripple and the power split at one input power and load."""
-        vout = max(self.operate(prf_dbm, rload, iload), 1e-4)
+        found = self.operate(prf_dbm, rload, iload)
+        vout = max(found, 1e-4)
         amplitude = self.pins(prf_dbm, vout)
         stage, admittance = self.chip(amplitude, vout, losses=True)
         available = available_watts(prf_dbm)
@@ -283,7 +284,8 @@ class Harvester:
         angle = conduction_angle(stage["on_volts"], stage["drive"])
         closed = 0.0 if angle is None or not math.isfinite(stage["resistance"]) else (math.pi - 2 * angle) / math.pi
         ripple = self.demand(vout, rload, iload) * (1 - closed) / (2 * float(self.parameters["frequency_hz"])) / self.store
-        return {"pce_pct": 100 * delivered / available, "vout_v": vout, "ripple_v": ripple, "pin_amplitude_v": amplitude,
+        return {"pce_pct": 100 * delivered / available, "vout_v": vout, "ripple_v": ripple if found else math.nan,
+                "output": found > 0, "pin_amplitude_v": amplitude,
                 "chip_admittance": admittance, "split_w": split, "unaccounted_w": available - sum(split.values()),
                 "available_w": available}
 

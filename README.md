@@ -18,35 +18,10 @@ The rectifier is three cross-coupled differential-drive stages (Wong and Chen, *
 
 ## Results
 
-Every figure below is from the CI run of `signoff run signoff/hilwatt.toml` (`.ci/run` in a clean clone) over the corners tt (27 C), ss_cold (ss, -40 C, high R and C) and ff_hot (ff, 85 C, low R and C). The rectifier stage and the shunt are simulated from their extracted layouts wherever a testbench holds them, and the other blocks are schematics with estimated wire loads. The source column says which. The worst figure is given with the corner that made it. The run ends SIGNOFF OPEN, with one row pending.
+The table gives every row of the sign-off at each corner, with the source of its figure. The datasheet (`doc/datasheet.md`) carries the same table with the model's curves, the PCE loss budget, the power-good and start-up figures and the layout pictures. The run ends SIGNOFF OPEN while `signoff/pending` holds a row.
 
-| Row | What | Limit | Worst figure | Corner | Status | Source |
-| --- | --- | --- | --- | --- | --- | --- |
-| `pce` | PCE at -10 dBm into 33 kohm | at least 25 % | 31.58 % | ss_cold | met | extracted stage and shunt |
-| `pce_stretch` | PCE at -10 dBm into 33 kohm, typical (stretch) | at least 38 % | 43.46 % | tt | met | extracted stage and shunt |
-| `weak_vout` | Output at -14 dBm, 3 uA | at least 1.16 V | 1.2266 V | ff_hot | met | extracted stage and shunt |
-| `weak_pg` | Power-good at -14 dBm, 3 uA | high | high | every corner | met | extracted stage and shunt |
-| `regulation` | Output from -6 to 0 dBm at 20 uA | 1.14 to 1.26 V | 1.2318 V | ss_cold, 0 dBm | met | extracted stage and shunt |
-| `stress` | Largest terminal pair, -6 to 0 dBm at 20 uA | at most 1.95 V | 1.307 V | ss_cold, 0 dBm | met | extracted stage and shunt |
-| `function_tt` | Wakes at 0 dBm, 20 uA, typical | awake | awake | tt | met | extracted stage and shunt |
-| `function` | Wakes at 0 dBm, 20 uA | awake | awake | every corner | met | extracted stage and shunt |
-| `wake_stress` | Largest terminal pair while waking | at most 1.95 V | 1.535 V (the bias block's XMPO4, waking from empty) | ss_cold | met | extracted stage and shunt |
-| `leakage` | Reverse leakage from 1.2 V, RF off, 85 C | at most 200 nA | 100.6 nA | ff_hot | met | extracted stage and shunt |
-| `leakage_mismatch` | The same, 20 mismatch samples | at most 200 nA | 41.9 nA | tt | met | extracted stage and shunt |
-| `iq` | Limiter and monitor quiescent current at 1.0 V | at most 2 uA | 1.144 uA | tt | met | extracted shunt |
-| `pg_rise` | Power-good rising threshold | 1.04 to 1.16 V | 1.1085 V | ff_hot | met | schematic |
-| `pg_rise_mismatch` | The same, 30 mismatch samples | 1.04 to 1.16 V | 1.0866 to 1.1272 V | tt | met | schematic |
-| `pg_hyst` | Power-good hysteresis | at least 50 mV | 79.8 mV | tt | met | schematic |
-| `pg_hyst_mismatch` | The same, 30 mismatch samples | at least 50 mV | 77.6 mV | tt | met | schematic |
-| `loop_stability` | Limiter phase margin, worst of three points | at least 45 deg | 50.2 deg | ff_hot | met | extracted shunt |
-| `startup` | Bias current after ramps and sags over its started value | at least 0.9 | 0.999998 | ff_hot | met | schematic |
-| `model_agreement` | Model PCE against the transistors at -14 and -10 dBm | at most 3 pp | none |  | pending: the model is not built yet | model |
-| `limiter_knee` | Shunt current at VOUT = 1.20 V (project row) | at most 30 nA | 1.67 nA | ff_hot | met | extracted shunt |
-| `limiter_knee_mismatch` | The same, 30 mismatch samples (project row) | at most 30 nA | 2.57 nA | ff_hot | met | extracted shunt |
-| `limiter_full_load` | VOUT at 0.75 mA shunt current (project row) | at most 1.247 V | 1.2353 V | ss_cold | met | extracted shunt |
-| `limiter_load_mismatch` | Settled VOUT at full load, 30 mismatch samples (project row) | 1.14 to 1.26 V | 1.2277 to 1.2452 V | ss_cold | met | extracted shunt |
-| `bias_ok_edges` | Rising edges of the bias OK flag on slow rippled ramps (project row) | exactly 1 | 1 | every corner | met | schematic |
-| `pg_dropout` | VOUT at power-good's single fall on RF dropout, 20 uA (project row) | at least 0.95 V | 1.0104 V | ff_hot | met (ss_cold 1.037 V, tt 1.053 V) | extracted stage and shunt |
+<!-- rows begin -->
+<!-- rows end -->
 
 Two findings of the design review's third review are mended only in part and stand on `signoff/pending`: in the wake testbench's sag to 0.1 V two limiter nodes are still pulled below VSS through their capacitors to VDD (E4), and on a weak wake at ss_cold the output still overshoots the band for a few microseconds (E7). No row is missed by either.
 
@@ -61,6 +36,18 @@ The weak rows hold down to these input powers with 3 uA, on the extracted stage 
 | ff_hot | -17 dBm (1.1692 V) | | |
 
 At ss_cold the weak rows have one decibel of margin. The match's resonance moves from 892 MHz (ff_hot) to 935 MHz (ss_cold) as the chip's input capacitance changes, which costs at most 0.15 dB of input power at 915 MHz (`make resonance`, recorded in "Antenna match tuning").
+
+## Sign-off
+
+The project is signed off by the sign-off tool `signoff`, which the project needs installed. `signoff run signoff/hilwatt.toml` runs every testbench of the macro at the corners tt, ss_cold and ff_hot, with fixed-seed mismatch runs where matching matters, and holds each figure to the specification's limits in `signoff/hilwatt.limits.toml`. `signoff/rect_stage.toml` and `signoff/shunt.toml` judge the two drawn blocks: DRC, netgen LVS and one row on the extracted netlist each. The verdict is the last line of each run, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, a row each with its reason and figure.
+
+Each run also plants the configuration's faults in a copy of the project and checks that a row catches them: the power-good tap switches driven the wrong way round (caught by `pg_hyst`), a missing via on the stage's hold capacitor (caught by LVS in the stage configuration), and the stage's coupling capacitors drawn at half their area (caught by `pce`), a slip that the model sees through the divider and susceptance of its block simulations.
+
+The macro holds no synthesised logic. Its power-good and clamp gates are transistor circuits inside the analog blocks, and they are judged by the analog rows. The specification's logic checks (the self-checking bench, the reset test in Icarus, the OpenROAD flow and the slack at slow and fast corners) therefore have nothing to judge. The configuration is of kind models with no Liberty, and signoff reports its logic, Liberty, arc and reference checks as not applicable. They will apply once the backscatter modulator brings logic.
+
+## Model
+
+`model/harvester.py` is a piecewise-linear switch-resistor model of the harvester, after Wong and Chen, *Power efficient multi-stage CMOS rectifier design for UHF RFID tags*, Section 5. It computes PCE, VOUT, output ripple and the split of the available power against input power and load in about a second a point. Its parameters come from block simulations that the `model` testbench makes at each corner on the cells under sign-off, so the stage is the extracted one. The same testbench runs the transistors at -14 and -10 dBm into 33 kohm, and the row `model_agreement` holds the larger PCE difference to 3 percentage points. The datasheet describes the model and its parameters, and `make model-curves` writes its curves and loss budget.
 
 ## Pins
 
@@ -82,7 +69,7 @@ The rectifier stage and the shunt device are drawn in Magic from the kit's devic
 
 ## Getting started
 
-The project needs the sign-off tool `signoff`, ngspice 45, Magic, the sky130A kit under `$PDK_ROOT`, Python 3 with NumPy, and pytest. On a machine of the project's kind every tool but pytest is already installed. The sign-off verdict of `signoff run` is its last line, and only SIGNOFF PASS is signed off.
+The project needs the sign-off tool `signoff`, ngspice 45, Magic, the sky130A kit under `$PDK_ROOT`, Python 3 with NumPy, SciPy, Matplotlib and pytest (from `requirements.txt`). On a machine of the project's kind every tool but pytest is already installed. The sign-off verdict of `signoff run` is its last line, and only SIGNOFF PASS is signed off.
 
 Two commands set up and run everything on a fresh machine. The first draws the layouts and runs the main job, the rf testbench at typical, -10 dBm and 33 kohm. The second runs the tests.
 
@@ -100,10 +87,11 @@ make test
 | `cells/` | one hand-written SPICE subcircuit for each leaf block |
 | `layout/` | the Magic scripts of the drawn blocks and the picture script |
 | `top/` | the parent netlists `rectifier`, `limiter` and `hilwatt`, which the testbenches include |
-| `benches/` | ngspice testbenches, the Python command testbenches `rf.py` and `wake.py` with their shared `harvest.py`, and the match (`match.spice`, written by `tune_match.py`) |
+| `benches/` | ngspice testbenches, the Python command testbenches `rf.py`, `wake.py`, `dropout.py` and `model.py` with their shared `harvest.py`, and the match (`match.spice`, written by `tune_match.py`) |
 | `signoff/` | the sign-off configuration, the locked limits and the list of open items |
 | `tests/` | pytest tests of the testbenches' own measurements, and the planted faults in `tests/faults/` |
-| `doc/` | the design review, the layout, the match tuning record, the crossings and a note for each design failure |
+| `model/` | the Python harvester model |
+| `doc/` | the datasheet with its plots and their scripts (`doc/plots/`), the model's parameters and records at each corner (`doc/model/`, written by `make model-curves`), the design review, the layout, the match tuning record, the crossings and a note for each design failure |
 
 ## Testbenches
 
@@ -120,6 +108,7 @@ make test
 | `dropout` | the macro with RF removed from a resting 1.23 V store, 20 uA discharging it to 0.6 V | `vout_pg_fall_v` (printed only when PG falls exactly once) |
 | `limstep` | the limiter and bias on a 200 kohm stand-in for the rectifier at -14 dBm with 2 uA of excess, rising through the balance | `peak_v`, `above_us` (no row) |
 | `wake_record` | the macro from an empty store for 100 us, run by `make weak-wake` at -14 dBm and 3 uA: the overshoot, the settling into the band and the rising edges of OK and PG | `peak_v`, `above_band_us`, `settle_us`, `ok_edges`, `pg_edges`, `pg_rise_us` (no row) |
+| `model` | block simulations of the stage, its wells and the limiter, monitor and bias at the corner, the model at -14 and -10 dBm into 33 kohm, and the rf testbench at the same two points | `pce_err_pp`, with the model's and the transistors' PCE and VOUT |
 | `stage_leak` (stage configuration) | one extracted stage at 0.4 V, RF pins at ground, resolved start, 85 C | `ileak_na` |
 | `shunt_iv` (shunt configuration) | the extracted shunt with D at 1.23 V and the gate at 0.8117 V | `id_ma` |
 
