@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG = signoff/hilwatt.toml
 SIM = signoff sim $(CONFIG)
 
-.PHONY: setup test rf signoff match layout pictures crossings weak-margin review-r1 review-r6 review-r8 review-e2 review-e3 review-e7 resonance weak-wake bias-tempco
+.PHONY: setup test rf signoff match layout pictures crossings weak-margin review-r1 review-r6 review-r8 review-e2 review-e3 review-e7 resonance weak-wake bias-tempco wake-plot
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
@@ -115,3 +115,18 @@ bias-tempco: setup layout
 	signoff sim benches/tempco.toml wake_tc --corner ss_cold_tc,ff_hot_tc --at prf_dbm=0 --at iload=20e-6 --samples 0 \
 	    --out $(TEMPCO)/kit_wake -j 1 || status=1; \
 	exit $$status
+
+# Datasheet plots of the wake from an empty store at 0 dBm, 20 uA, at ss_cold and tt (10 to 20 minutes)
+# The two corners run side by side, each with one ngspice thread.
+WAKE_PLOT = build/wakeplot
+WAKE_CORNERS = ss_cold tt
+
+wake-plot: setup layout
+	status=0; pids=""; \
+	for corner in $(WAKE_CORNERS); do \
+	    $(SIM) wake --corner $$corner --at prf_dbm=0 --at iload=20e-6 --samples 0 --out $(WAKE_PLOT)/$$corner -j 1 & \
+	    pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	exit $$status
+	for corner in $(WAKE_CORNERS); do $(PYTHON) doc/plots/wake.py $(WAKE_PLOT)/$$corner || exit 1; done
