@@ -160,9 +160,14 @@ def fit_threshold(cases, readings, rest, division):
 
 def switch_tables(cases, readings, rest, division, threshold):
     """Switch conductance and loss-element conductance on the grid, so that the bridge gives each case's
-    output current and the two together its input power (Wong and Chen size R and the loss element so)."""
+    output current and the two together its input power (Wong and Chen size R and the loss element so).
+
+    Just above the threshold the switch window is so short that the stage's subthreshold current asks for a
+    huge conductance. A switch conducts no better at a weaker drive, so each conductance is held to the one
+    at the next amplitude up, and the loss element takes what that leaves of the input power."""
     shape = (len(AMPLITUDES), len(STAGE_VOLTS))
     conductance, loss, susceptance = np.zeros(shape), np.zeros(shape), np.zeros(shape)
+    units, measured = {}, {}
     for (amplitude, volts), reading in zip(cases, readings):
         row, column = AMPLITUDES.index(amplitude), STAGE_VOLTS.index(volts)
         drive, on_volts = division * amplitude, 2 * threshold - volts
@@ -170,9 +175,17 @@ def switch_tables(cases, readings, rest, division, threshold):
         unit_current, unit_power = harvester.bridge(drive, volts, 1.0, on_volts)
         if needed > 0 and unit_current > 0:
             conductance[row, column] = needed / unit_current
-        power = conductance[row, column] * unit_power
-        loss[row, column] = 2 * (reading["admittance"].real * amplitude ** 2 / 2 - power) / amplitude ** 2
+        units[row, column] = unit_power
+        measured[row, column] = reading["admittance"].real * amplitude ** 2 / 2
         susceptance[row, column] = reading["admittance"].imag
+
+    # Hold the conductance to the next amplitude's
+    for row in reversed(range(len(AMPLITUDES) - 1)):
+        conductance[row] = np.minimum(conductance[row], conductance[row + 1])
+
+    for (row, column), unit_power in units.items():
+        amplitude = AMPLITUDES[row]
+        loss[row, column] = 2 * (measured[row, column] - conductance[row, column] * unit_power) / amplitude ** 2
     return conductance, loss, susceptance
 
 

@@ -238,18 +238,21 @@ class Harvester:
 
     def operate(self, prf_dbm, rload, iload):
         """Output voltage at which the chain's current meets the load, the limiter and monitor, and the leakage,
-        or zero when the chain cannot lift the output at all."""
+        or zero when the chain cannot hold any output.
+
+        The bridge's gate drive grows with the stage voltage, so near its threshold the chain can balance both
+        at a low output and at a higher one. The highest stable balance is taken, as a precharged store finds it."""
         def surplus(vout):
             return self.chip(self.pins(prf_dbm, vout), vout)[0]["current"] - self.demand(vout, rload, iload)
 
         levels = np.linspace(0.005, 2.0, 100)
         values = [surplus(level) for level in levels]
-        if values[0] < 0:
-            return 0.0
-        for index in range(len(levels) - 1):
+        for index in reversed(range(len(levels) - 1)):
             if values[index] >= 0 > values[index + 1]:
                 return brentq(surplus, levels[index], levels[index + 1], xtol=1e-7)
-        raise ModelError(f"no output balances the chain at {prf_dbm} dBm, {rload:g} ohm and {iload:g} A")
+        if values[-1] >= 0:
+            raise ModelError(f"the chain still gains current at {levels[-1]} V at {prf_dbm} dBm")
+        return 0.0
 
     def point(self, prf_dbm, rload, iload):
         """PCE, ripple and the power split at one input power and load."""

@@ -103,7 +103,7 @@ PG rises once VOUT passes the rising tap's threshold and falls again below the f
 
 ![Wake at 0 dBm](plots/wake_0dbm_ss_cold.png)
 
-The plot shows a wake from an empty store at 0 dBm with 20 uA, at ss_cold, where the largest device terminal pair of the `wake` testbench occurs (extracted stage and shunt, other blocks schematic).
+The plot shows a wake from an empty store at 0 dBm with 20 uA at ss_cold, where the `wake` testbench finds its largest device terminal pair (`make wake-plot`, extracted stage and shunt, other blocks schematic). VOUT peaks at 1.496 V at 1.84 us while the limiter catches the first rise, PG rises at 3.58 us, and the largest pair is 1.535 V between the body (VOUT) and drain (OK) of the bias block's XMPO4 at 1.88 us, under the 1.95 V limit of `wake_stress`. At tt ([plot](plots/wake_0dbm_tt.png)) PG rises at 2.14 us and the largest pair of this case is 1.386 V on the same device. The tt figure of `wake_stress`, 1.465 V, comes from the testbench's return onto a resting store, a case that the plot does not show.
 
 The time from an empty store to PG high at -14 dBm with 3 uA comes from the slow wake record (`make weak-wake`, that is `signoff sim signoff/hilwatt.toml wake_record --at prf_dbm=-14 --at rload=1e12 --at iload=3e-6`, 100 us, extracted stage and shunt):
 
