@@ -90,7 +90,7 @@ def main():
             axes[row, column].grid(alpha=0.3)
     axes[0, 0].set_ylabel("PCE (%)")
     axes[1, 0].set_ylabel("Output ripple, peak to peak (mV)")
-    axes[0, 0].legend(fontsize=7)
+    axes[0, 0].legend(fontsize=7, loc="upper left")
     figure.suptitle(f"PCE and ripple against input power\n{CAPTION}", fontsize=9)
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / "plots" / "model_power.png", dpi=90)
