@@ -41,7 +41,7 @@ At ss_cold the weak rows have one decibel of margin. The match's resonance moves
 
 The project is signed off by the sign-off tool `signoff`, which the project needs installed. `signoff run signoff/hilwatt.toml` runs every testbench of the macro at the corners tt, ss_cold and ff_hot, with fixed-seed mismatch runs where matching matters, and holds each figure to the specification's limits in `signoff/hilwatt.limits.toml`. `signoff/rect_stage.toml` and `signoff/shunt.toml` judge the two drawn blocks: DRC, netgen LVS and one row on the extracted netlist each. The verdict is the last line of each run, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, a row each with its reason and figure.
 
-Each run also plants the configuration's faults in a copy of the project and checks that a row catches them: the power-good tap switches driven the wrong way round (caught by `pg_hyst`), a missing via on the stage's hold capacitor (caught by LVS in the stage configuration), and the stage's coupling capacitors drawn at half their area (caught by `pce`), a slip that the model sees through the divider and susceptance of its block simulations.
+Each run also plants the configuration's faults in a copy of the project and checks that a row catches them: the power-good tap switches driven the wrong way round (caught by `pg_hyst`), a missing via on the stage's hold capacitor (caught by LVS in the stage configuration), and the bias resistor typed a decade short (caught by `iq`, 8.35 uA at tt), a slip that the model sees through the limiter, monitor and bias current of its block simulations. With that slip applied to a copy, the `model` testbench at tt (`signoff sim signoff/hilwatt.toml model --corner tt`) gave a model PCE at -10 dBm into 33 kohm of 29.50 % instead of 42.09 %, with the transistors at 30.34 % instead of 43.46 %.
 
 The macro holds no synthesised logic. Its power-good and clamp gates are transistor circuits inside the analog blocks, and they are judged by the analog rows. The specification's logic checks (the self-checking bench, the reset test in Icarus, the OpenROAD flow and the slack at slow and fast corners) therefore have nothing to judge. The configuration is of kind models with no Liberty, and signoff reports its logic, Liberty, arc and reference checks as not applicable. They will apply once the backscatter modulator brings logic.
 
