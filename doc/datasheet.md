@@ -91,7 +91,9 @@ The budget splits the available power at -10 dBm into 33 kohm among the loss mec
 
 Reflection at the match is what the fixed L-match does not deliver into the coil and chip. The coil loss is the match's series resistance (Q = 40). Conduction is the heat in the bridge switches while they carry forward current. Reverse leakage gathers the switches' reverse conduction, the loss element of Wong and Chen's Section 5, the stage's off-state leakage and the well junctions. The loss element is fitted as the rest of the stage's measured input power after the switch model, so it is negative where the switch model overstates that power. The coupling capacitors' plate resistance is read from a lone kit capacitor and dissipates nothing measurable. Their bottom-plate capacitance lies across the pins (Wong and Chen, Section 8.4) and dissipates nothing in these simulations, because the kit and the extraction give it as a plain capacitance to the substrate. It is tuned out by the match, and its top-plate and gate parasitics act only through the divider of Section 6.4, which the model carries as the drive ratio.
 
-The second table takes each mechanism out alone with the match held as tuned. These figures do not add up, because a chip with less loss also looks different to the fixed match.
+The second table takes each mechanism out alone with the match held as tuned. These figures do not add up, because a chip with less loss also looks different to the fixed match. At tt the output already sits at 1.18 V, so taking out a loss lifts it into the limiter, which caps the load's share near 1.2 V squared over 33 kohm (about 44 %). Taking out the switch resistance lowers the PCE, because the chip's input resistance then falls far below the 4.7 kohm that the match was tuned to. At ss_cold the coil is the largest loss that can be recovered, since the output there is 1.01 V and well clear of the limiter.
+
+The model's PCE at this point lies within 1.4 pp of the transistors' at tt and 0.75 pp at ss_cold. That difference is the model's error, and it is not assigned to any mechanism.
 
 ## Model
 
@@ -146,7 +148,15 @@ The overshoot at ss_cold is an open finding of the design review (E7), listed in
 
 ## Quiescent current
 
-The limiter, the power-good monitor and the bias draw the current given by the row `iq` at VOUT = 1.0 V (tt, extracted shunt, other blocks schematic). No noise figure is given.
+The limiter, the power-good monitor and the bias draw the current given by the row `iq` at VOUT = 1.0 V (tt, extracted shunt, other blocks schematic). The model's block simulation of the same blocks gives their current at every VOUT, and it is part of the model's parameters (`doc/model/`, from `make model-curves`):
+
+| VOUT | tt | ss_cold | ff_hot |
+| --- | --- | --- | --- |
+| 0.5 V | 0.46 uA | 0.10 uA | 0.94 uA |
+| 1.0 V | 1.14 uA | 0.67 uA | 1.78 uA |
+| 1.2 V | 1.30 uA | 0.84 uA | 1.95 uA |
+
+No noise figure is given.
 
 ## Layout
 
