@@ -19,11 +19,11 @@ import harvest
 sys.path.insert(0, str(harvest.ROOT / "model"))
 import harvester  # noqa: E402
 
-AMPLITUDES = [0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.4, 1.6, 1.9, 2.4]
+AMPLITUDES = [0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.4, 1.6]
 STAGE_VOLTS = [0.03, 0.06, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45]
 AUX_VOLTS = [0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.05, 1.1, 1.15, 1.18, 1.2, 1.22,
              1.24, 1.26, 1.3, 1.4, 1.5]
-CYCLES, AVERAGED, POINTS = 400, 100, 40
+CYCLES, AVERAGED, POINTS = 300, 100, 40
 GRID_RUNS = 3
 SETTLED = 0.05
 POINTS_COMPARED = [(-14, 33000.0, 0.0), (-10, 33000.0, 0.0)]

@@ -18,7 +18,7 @@ The rectifier is three cross-coupled differential-drive stages (Wong and Chen, *
 
 ## Results
 
-The table gives every row of the sign-off at each corner, with the source of its figure. The datasheet (`doc/datasheet.md`) carries the same table with the model's curves, the PCE loss budget, the power-good and start-up figures and the layout pictures. The run ends SIGNOFF OPEN while `signoff/pending` holds a row.
+The table gives every row of the sign-off at each corner, with the source of its figure. The datasheet (`doc/datasheet.md`) carries the same table with the model's curves, the PCE loss budget, the power-good and start-up figures and the layout pictures. The table is written into both documents by `python3 doc/plots/rows_table.py build/signoff/hilwatt/spec/values.csv --run "..."` after a whole `signoff run signoff/hilwatt.toml`.
 
 <!-- rows begin -->
 <!-- rows end -->
@@ -78,7 +78,7 @@ make rf
 make test
 ```
 
-`make signoff` runs the whole sign-off, and `.ci/run` does what CI does: it installs the packages, runs `make test`, draws the layouts with `make layout`, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. One whole CI run in a clean clone with an empty HOME took 1392 s (23.2 minutes) on 8 cores, 1373 s of it in `signoff run signoff/hilwatt.toml` and 13 s in the two drawn blocks' configurations. The checks of the design review are `make review-r1`, `make review-r6`, `make review-r8`, `make review-e2`, `make review-e3` and `make review-e7`, recorded in the Design review. `make crossings` runs the blocks' short testbenches at the crossings of the specification's ranges, recorded in "Crossings", `make weak-margin` runs the weak rows below their input power, `make resonance` reads the chip's input impedance and the match's resonance at every corner, `make weak-wake` records a wake from an empty store at -14 dBm with 3 uA (over an hour), `make bias-tempco` applies the bias resistor's temperature coefficient by hand (recorded in "Bias resistor temperature coefficient"), and `make match` tunes the match again on the extracted stage.
+`make signoff` runs the whole sign-off, and `.ci/run` does what CI does: it installs the packages, runs `make test`, draws the layouts with `make layout`, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. One whole CI run in a clean clone with an empty HOME took 1392 s (23.2 minutes) on 8 cores, 1373 s of it in `signoff run signoff/hilwatt.toml` and 13 s in the two drawn blocks' configurations. The checks of the design review are `make review-r1`, `make review-r6`, `make review-r8`, `make review-e2`, `make review-e3` and `make review-e7`, recorded in the Design review. `make crossings` runs the blocks' short testbenches at the crossings of the specification's ranges, recorded in "Crossings", `make weak-margin` runs the weak rows below their input power, `make resonance` reads the chip's input impedance and the match's resonance at every corner, `make weak-wake` records a wake from an empty store at -14 dBm with 3 uA (over an hour), `make bias-tempco` applies the bias resistor's temperature coefficient by hand (recorded in "Bias resistor temperature coefficient"), `make match` tunes the match again on the extracted stage, `make model-curves` runs the `model` testbench at every corner and writes the datasheet's model curves, loss budget and agreement table, and `make wake-plot` writes the datasheet's wake plots.
 
 ## Layout of the repository
 
