@@ -24,7 +24,7 @@ STAGE_VOLTS = [0.03, 0.06, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45]
 AUX_VOLTS = [0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.05, 1.1, 1.15, 1.18, 1.2, 1.22,
              1.24, 1.26, 1.3, 1.4, 1.5]
 CYCLES, AVERAGED, POINTS = 300, 100, 40
-GRID_RUNS = 3
+GRID_RUNS = 2
 SETTLED = 0.05
 POINTS_COMPARED = [(-14, 33000.0, 0.0), (-10, 33000.0, 0.0)]
 
@@ -317,12 +317,14 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     header, _ = harvest.bench_header()
     netlist_text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+    # Run the two searches one after the other beside two block simulations at a time, so that the three
+    # corners' testbenches leave the sign-off's longer wake testbenches most of the machine
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
         searches = [] if options.no_transistors else [pool.submit(transistor_pce, folder, *point) for point in POINTS_COMPARED]
         if options.parameters:
             parameters = harvester.load(options.parameters)
         else:
-            parameters = harvester.check(extract(folder, header, netlist_text, workers=4))
+            parameters = harvester.check(extract(folder, header, netlist_text, workers=2))
             parameters["source"] = (f"written by benches/model.py from block simulations at corner "
                                     f"{os.environ.get('SIGNOFF_CORNER', 'unknown')}")
             (folder / "model_parameters.json").write_text(json.dumps(parameters, indent=1))
