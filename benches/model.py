@@ -317,9 +317,9 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     header, _ = harvest.bench_header()
     netlist_text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    # Run the two searches one after the other beside two block simulations at a time, so that the three
-    # corners' testbenches leave the sign-off's longer wake testbenches most of the machine
-    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+    # Run the two searches beside two block simulations at a time, so that the three corners' testbenches
+    # leave the sign-off's longer wake testbenches most of the machine
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         searches = [] if options.no_transistors else [pool.submit(transistor_pce, folder, *point) for point in POINTS_COMPARED]
         if options.parameters:
             parameters = harvester.load(options.parameters)
