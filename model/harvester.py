@@ -229,9 +229,9 @@ class Harvester:
         return float(np.interp(vout, self.aux_volts, self.aux_current))
 
     def substrate(self, vout):
-        """Deep n-well to substrate leakage of the three stages, as an equal power drawn at the output."""
-        step = vout / STAGES
-        return sum((k + 1) * step * self._leak(self.substrate_leak, step) for k in range(STAGES)) / max(vout, 1e-9)
+        """Deep n-well to substrate leakage of the three stages, drawn at the output. The testbench already
+        weights each stage's junction by its level, so the table holds the output-equivalent current."""
+        return self._leak(self.substrate_leak, vout / STAGES)
 
     def demand(self, vout, rload, iload):
         return vout / rload + iload + self.aux(vout) + (0.0 if "reverse" in self.without else self.substrate(vout))
