@@ -117,7 +117,7 @@ bias-tempco: setup layout
 	exit $$status
 
 # Model parameters at every corner from the model testbench, then the datasheet's model curves and loss
-# budget. Each corner's testbench starts five simulations of its own.
+# budget. Each corner's testbench runs four simulations at a time of its own.
 model-curves: setup layout
 	status=0; \
 	$(SIM) model --corner tt,ss_cold,ff_hot --samples 0 --out build/model/all -j 3 || status=1; \

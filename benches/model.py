@@ -4,7 +4,6 @@ import argparse
 import concurrent.futures
 import itertools
 import json
-import math
 import os
 import re
 import subprocess

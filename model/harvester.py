@@ -180,7 +180,7 @@ class Harvester:
 
     def stage(self, amplitude, stage_volts, losses=False):
         """One stage at a differential pin amplitude: DC output current, input admittance at the pins,
-        and its powers (input, bridge forward and reverse conduction, loss element, rest leakage)."""
+        and its powers (bridge forward and reverse conduction, loss element, rest leakage)."""
         drive = amplitude * (1.0 if "plates" in self.without else self.division)
         resistance, on_volts = self.switch(amplitude, stage_volts)
         if "conduction" in self.without and math.isfinite(resistance):
@@ -194,7 +194,7 @@ class Harvester:
             current, power = bridge(drive, stage_volts, resistance, max(on_volts, stage_volts))
         loss = loss_conductance * amplitude ** 2 / 2
         admittance = complex(2 * (power + loss) / amplitude ** 2, self._table("susceptance_s", amplitude, stage_volts))
-        return {"current": current - rest, "admittance": admittance, "input": power + loss, "forward": forward,
+        return {"current": current - rest, "admittance": admittance, "forward": forward,
                 "reverse": reverse, "loss_element": loss, "rest": rest * stage_volts, "drive": drive,
                 "resistance": resistance, "on_volts": on_volts}
 
@@ -288,7 +288,7 @@ class Harvester:
         closed = 0.0 if angle is None or not math.isfinite(stage["resistance"]) else (math.pi - 2 * angle) / math.pi
         ripple = self.demand(vout, rload, iload) * (1 - closed) / (2 * float(self.parameters["frequency_hz"])) / self.store
         return {"pce_pct": 100 * delivered / available, "vout_v": vout, "ripple_v": ripple if found else math.nan,
-                "output": found > 0, "pin_amplitude_v": amplitude,
+                "pin_amplitude_v": amplitude,
                 "chip_admittance": admittance, "split_w": split, "unaccounted_w": available - sum(split.values()),
                 "available_w": available}
 

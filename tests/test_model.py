@@ -1,6 +1,5 @@
 """Harvester model and its testbench's readings"""
 
-import copy
 import math
 import sys
 from pathlib import Path

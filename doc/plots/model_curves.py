@@ -50,9 +50,10 @@ def percent(value):
     return f"{value if abs(value) >= 0.005 else 0.0:.2f}"
 
 
-def sweep(model, powers, rload, iload):
+def sweep(model, conditions):
+    """PCE and ripple in millivolts at each (input power, load resistance, load current)."""
     pce, ripple = [], []
-    for prf_dbm in powers:
+    for prf_dbm, rload, iload in conditions:
         point = model.point(prf_dbm, rload, iload)
         pce.append(point["pce_pct"])
         ripple.append(1e3 * point["ripple_v"])
@@ -77,7 +78,7 @@ def main():
     figure, axes = plt.subplots(2, 3, figsize=(10, 6), sharex=True)
     for column, (label, rload, iload) in enumerate(LOADS):
         for corner, model in models.items():
-            pce, ripple = sweep(model, POWERS, rload, iload)
+            pce, ripple = sweep(model, [(prf_dbm, rload, iload) for prf_dbm in POWERS])
             axes[0, column].plot(POWERS, pce, color=COLOURS[corner], label=corner)
             axes[1, column].plot(POWERS, ripple, color=COLOURS[corner], label=corner)
             if rload == 33000.0 and iload == 0.0:
@@ -100,11 +101,7 @@ def main():
     print("model_curves: PCE and ripple against load at -10 dBm", flush=True)
     figure, axes = plt.subplots(1, 2, figsize=(9, 3.6))
     for corner, model in models.items():
-        pce, ripple = [], []
-        for rload in RESISTANCES:
-            point = model.point(-10, rload, 0.0)
-            pce.append(point["pce_pct"])
-            ripple.append(1e3 * point["ripple_v"])
+        pce, ripple = sweep(model, [(-10, rload, 0.0) for rload in RESISTANCES])
         axes[0].semilogx(RESISTANCES / 1e3, pce, color=COLOURS[corner], label=corner)
         axes[1].semilogx(RESISTANCES / 1e3, ripple, color=COLOURS[corner], label=corner)
         for prf_dbm, value in transistor_points(data[corner][1]):
@@ -129,13 +126,14 @@ def main():
     for key, label in MECHANISMS:
         lines.append(f"| {label} | " + " | ".join(f"{percent(budgets[corner][1][key])} %" for corner in BUDGET_CORNERS) + " |")
     lines.append("| Sum | " + " | ".join(f"{sum(budgets[corner][1].values()):.2f} %" for corner in BUDGET_CORNERS) + " |")
+    transistors = {}
     for corner in BUDGET_CORNERS:
-        transistors = [value for prf_dbm, value in transistor_points(data[corner][1]) if prf_dbm == -10]
-        if not transistors:
+        found = [value for prf_dbm, value in transistor_points(data[corner][1]) if prf_dbm == -10]
+        if not found:
             raise SystemExit(f"model_curves: the record of {corner} has no transistor PCE at -10 dBm")
+        transistors[corner] = found[0]
     lines.append("| Transistor PCE (rf testbench, extracted stage and shunt) | "
-                 + " | ".join(f"{[v for p, v in transistor_points(data[corner][1]) if p == -10][0]:.2f} %"
-                              for corner in BUDGET_CORNERS) + " |")
+                 + " | ".join(f"{transistors[corner]:.2f} %" for corner in BUDGET_CORNERS) + " |")
     lines += ["", "| PCE with one mechanism taken out alone, match held as tuned | " + " | ".join(BUDGET_CORNERS) + " |",
               "| --- | " + " | ".join("---:" for _ in BUDGET_CORNERS) + " |",
               "| None taken out | " + " | ".join(f"{budgets[corner][0]['pce_pct']:.2f} %" for corner in BUDGET_CORNERS) + " |"]
