@@ -2,9 +2,12 @@
 
 import argparse
 import concurrent.futures
+import functools
 import os
 import sys
 from pathlib import Path
+
+import numpy as np
 
 import harvest
 
@@ -13,6 +16,9 @@ SAG_VOLTS = [0.1, 0.5, 0.9]
 WAKE_SECONDS, RETURN_SECONDS, RETURN_DELAY = 10e-6, 2.5e-6, 50e-9
 LOW, HIGH = 1.14, 1.26
 AVERAGED = 100
+SETTLED_SPAN = 2e-6
+LIMITER = "xdut.xlim"
+CASES = ["empty", "rest", *(f"sag{level}" for level in SAG_VOLTS)]
 POINTS_PER_CYCLE = 30
 RECORD_POINTS = 20
 PARALLEL = 3
@@ -24,11 +30,39 @@ def final_level(waves):
     return harvest.average(time, waves["v(vout)"], time[-1] - AVERAGED * harvest.PERIOD, time[-1])
 
 
-def settled(waves):
-    """1 when PG is high and VOUT, averaged over the last cycles, lies in the regulation band."""
-    level = final_level(waves)
-    high = harvest.pg_high(waves)
-    return int(high and LOW <= level <= HIGH), f"VOUT peak {waves['v(vout)'].max():.3f} V, final {level:.4f} V, PG {'high' if high else 'low'}"
+def settled(waves, span=SETTLED_SPAN):
+    """1 when every cycle mean of VOUT over the last span lies in the regulation band and PG is high
+    throughout it, with a summary of the span."""
+    time, vout, pg = waves["time"], waves["v(vout)"], waves["v(pg)"]
+    if time[-1] - time[0] < span:
+        raise harvest.BenchError(f"a run of {(time[-1] - time[0]) * 1e6:.3g} us is shorter than the settled span")
+    inside = time >= time[-1] - span
+    ends, means = harvest.cycle_means(time[inside], vout[inside], harvest.PERIOD)
+    if not np.all(np.isfinite(means)) or not np.all(np.isfinite(pg[inside])):
+        raise harvest.BenchError("a wake wave holds a value that is not a number")
+    high = bool(np.all(pg[inside] > vout[inside] / 2))
+    low_mean, high_mean = float(means.min()), float(means.max())
+    awake = int(high and LOW <= low_mean and high_mean <= HIGH)
+    summary = (f"VOUT peak {vout.max():.3f} V, cycle means {low_mean:.4f} to {high_mean:.4f} V over the last "
+               f"{span * 1e6:g} us, PG {'high throughout' if high else 'low in the span'}")
+    return awake, summary
+
+
+def excursion(waves):
+    """Largest distance by which a node of the limiter goes above VOUT or below VSS, and that node."""
+    vout = waves["v(vout)"]
+    worst, where = None, None
+    for name, values in waves.items():
+        if not name.startswith(f"v({LIMITER}."):
+            continue
+        if len(values) != len(vout) or not np.all(np.isfinite(values)):
+            raise harvest.BenchError(f"{name} is garbled")
+        past = float(max((values - vout).max(), (-values).max()))
+        if worst is None or past > worst:
+            worst, where = past, name[2:-1]
+    if where is None:
+        raise harvest.BenchError(f"no node under {LIMITER} was saved")
+    return worst, where
 
 
 def end_state(waves):
@@ -61,10 +95,19 @@ def record(waves):
     return 0
 
 
+def cases_of(text):
+    cases = [case for case in text.split(",") if case]
+    unknown = [case for case in cases if case not in CASES]
+    if unknown or not cases:
+        raise argparse.ArgumentTypeError(f"unknown cases {unknown or text!r}, the cases are {','.join(CASES)}")
+    return cases
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--settle", type=float, help="run only the wake from empty, this many seconds, and print its final VOUT")
     parser.add_argument("--record", type=float, help="run only the wake from empty, this many seconds, and print its settling")
+    parser.add_argument("--cases", type=cases_of, default=CASES, help=f"comma-separated cases to run, of {','.join(CASES)}")
     options = parser.parse_args()
     iload = harvest.parameter("iload")
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -82,8 +125,10 @@ def main():
             harvest.check_start(waves, REST_VOLTS)
         awake, summary = settled(waves)
         worst, device = harvest.vpair_max(devices, waves, waves["time"][0], waves["time"][-1])
-        print(f"{label}: {summary}, largest terminal pair {worst:.3f} V on {device}", file=sys.stderr, flush=True)
-        return awake, worst
+        past, node = excursion(waves)
+        print(f"{label}: {summary}, largest terminal pair {worst:.3f} V on {device}, "
+              f"limiter node {past:+.3f} V past a rail on {node}", file=sys.stderr, flush=True)
+        return awake, worst, past
 
     # Wake from an empty store
     def empty():
@@ -124,17 +169,22 @@ def main():
         deck = (deck[0] + "\n.option method=gear rshunt=1e12", deck[1])
         waves = harvest.run_spice(deck[0], folder, f"sag{level}", deck[1], fixes)[0]
         harvest.check_start(waves, REST_VOLTS)
+        past, node = excursion(waves)
+        print(f"sag to {level} V: limiter node {past:+.3f} V past a rail on {node}", file=sys.stderr, flush=True)
         state = end_state(waves)
         deck = harvest.macro_deck(f"return after sag to {level} V", header, state, saves, RETURN_DELAY + RETURN_SECONDS,
                                   rf_delay=RETURN_DELAY, points_per_cycle=POINTS_PER_CYCLE)
-        return judge(f"return after a sag to {state['vout']:.3f} V", f"return{level}", deck)
+        awake, worst, returned = judge(f"return after a sag to {state['vout']:.3f} V", f"return{level}", deck)
+        return awake, worst, max(past, returned)
 
+    runs = {"empty": empty, "rest": rest, **{f"sag{level}": functools.partial(sag, level) for level in SAG_VOLTS}}
     with concurrent.futures.ThreadPoolExecutor(PARALLEL) as pool:
-        cases = [pool.submit(empty), pool.submit(rest), *(pool.submit(sag, level) for level in SAG_VOLTS)]
+        cases = [pool.submit(runs[case]) for case in options.cases]
         results = [case.result() for case in cases]
 
-    print(f"awake = {min(awake for awake, _ in results)}")
-    print(f"vpair_max_v = {max(worst for _, worst in results):.5f}")
+    print(f"awake = {min(awake for awake, _, _ in results)}")
+    print(f"vpair_max_v = {max(worst for _, worst, _ in results):.5f}")
+    print(f"limiter_excursion_v = {max(past for _, _, past in results):.4f}")
     return 0
 
 
