@@ -1,13 +1,20 @@
 # Hilwatt
 
-PYTHON ?= python3
+# Python packages go into a virtual environment, because a distribution's own Python refuses pip
+VENV = build/venv
+PYTHON = $(VENV)/bin/python
 CONFIG = signoff/hilwatt.toml
 SIM = signoff sim $(CONFIG)
 
 .PHONY: setup test rf signoff match layout pictures crossings weak-margin review-r1 review-r6 review-r8 review-e2 review-e3 review-e7 resonance weak-wake bias-tempco model-curves wake-plot
 
-setup:
-	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
+setup: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	@test -d "$(PDK_ROOT)/sky130A" || { echo "setup: the sky130A kit is not under PDK_ROOT ('$(PDK_ROOT)')"; exit 1; }
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --no-cache-dir -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 test: setup
 	$(PYTHON) -m pytest -q tests

@@ -4,6 +4,7 @@ import math
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -163,10 +164,10 @@ def parameter(name):
 
 
 def macro_deck(title, header, initial, saves, stop, rf_on=1, rf_delay=0.0, uic=False, points_per_cycle=40, hold=None,
-               carrier=FREQUENCY):
+               carrier=FREQUENCY, load="{iload}"):
     """The macro behind the antenna and match, with VREF through 10 kohm, the kit inverter on PG, the store
-    and the loads, and its transient. A hold voltage keeps the store there through the source VHOLD.
-    Returns (netlist, analysis)."""
+    and the loads, and its transient. A hold voltage keeps the store there through the source VHOLD, and
+    load is the current source's value or wave. Returns (netlist, analysis)."""
     step = 1 / carrier / points_per_cycle
     netlist = "\n".join([
         f"* {title}",
@@ -180,7 +181,7 @@ def macro_deck(title, header, initial, saves, stop, rf_on=1, rf_delay=0.0, uic=F
         "XPGLOAD PG 0 0 VOUT VOUT PG_B sky130_fd_sc_hd__inv_1",
         "CSTORE VOUT 0 100p",
         "RLOAD VOUT 0 {rload}",
-        "ILOAD VOUT 0 {iload}",
+        f"ILOAD VOUT 0 {load}",
         *([f"VHOLD VOUT 0 {hold:.9f}"] if hold is not None else []),
         *([".ic " + " ".join(f"v({node})={volts:.6f}" for node, volts in initial.items())] if initial else []),
         *saves,
@@ -275,6 +276,89 @@ def pg_high(waves):
 def save_lines(devices, extra=()):
     nodes = sorted({node for _, terminals, _ in devices for node in terminals if node != "0"} | set(extra))
     return [".save " + " ".join(f"v({node})" for node in nodes[start:start + 8]) for start in range(0, len(nodes), 8)]
+
+
+# Held-store trials
+
+TRIAL_CYCLES, AVERAGED, EXTEND_CYCLES, EXTENSIONS = 300, 100, 600, 4
+SCALED_RANGE = 1.5
+
+
+class HeldStore:
+    """Trials of the macro with its store held at a voltage by VHOLD, and the current that the load,
+    limiter, monitor and bias draw there with RF off."""
+
+    def __init__(self, header, fixes, saves, folder, reference, carrier=FREQUENCY, rf_on=1, prefix=""):
+        self.header, self.fixes, self.folder = header, fixes, Path(folder)
+        self.saves = [*saves, ".save i(vhold)"]
+        self.reference, self.carrier, self.rf_on, self.prefix = reference, carrier, rf_on, prefix
+        self.period = 1 / carrier
+        self.trials, self.runs = [], 0
+
+    def demand(self, volts):
+        """Current the held store supplies with RF off at each voltage, from an operating point each,
+        with the bias steered to its running state."""
+        self.runs += 1
+        netlist, _ = macro_deck("load curve", self.header, {}, [".save i(vhold)"], TRIAL_CYCLES * self.period, rf_on=0,
+                                hold=volts[0], carrier=self.carrier)
+        netlist += f"\n.nodeset v(xdut.ok)={max(volts):.6f}"
+        steps = " ".join(f"{volt:.12g}" for volt in volts)
+        analysis = f"foreach level {steps}\nalter vhold dc = $level\nop\nprint i(vhold)\nend"
+        _, log = run_spice(netlist, self.folder, f"{self.prefix}load{self.runs}", analysis, self.fixes, write=False)
+        found = [-float(value) for value in re.findall(r"^i\(vhold\) = (\S+)", log, re.M)]
+        if len(found) != len(volts):
+            raise BenchError(f"the load curve gave {len(found)} currents for {len(volts)} voltages")
+        return found
+
+    def start_levels(self, precharge):
+        """Rectifier nodes from the settled trial nearest the precharge, scaled to it, or at thirds.
+
+        Each stage's A and B settle well away from their midpoint at weak drive (about 80 % of the
+        stage voltage at ss_cold, -14 dBm), over hundreds of cycles, so a scaled settled state
+        shortens the trials near the balance. It is taken only within a factor of 1.5, because
+        at a store of a few tens of millivolts A and B sit far above it."""
+        nearest = min(self.trials, key=lambda trial: abs(math.log(trial["volts"] / precharge)), default=None)
+        if nearest is None or not 1 / SCALED_RANGE <= precharge / nearest["volts"] <= SCALED_RANGE:
+            levels = stage_levels(precharge, resolved=False)
+            del levels["vout"]
+            return levels
+        scale = precharge / nearest["volts"]
+        return {node: volts * scale for node, volts in nearest["means"].items() if node.startswith("xdut.xrect.")}
+
+    def window_means(self, waves, stop):
+        """Mean of every saved node over the last averaged cycles, less the held store."""
+        return {name[2:-1]: average(waves["time"], values, stop - AVERAGED * self.period, stop)
+                for name, values in waves.items() if name.startswith("v(") and name != "v(vout)"}
+
+    def measure(self, precharge, allowed):
+        """Hold the store at the precharge until the mean current it takes over the last cycles agrees with
+        the cycles before within allowed amperes, continuing from the window means of the run before.
+        Returns the trial, or None where it does not settle."""
+        number = len(self.trials) + 1
+        levels = self.start_levels(precharge)
+        for segment in range(EXTENSIONS + 1):
+            cycles = TRIAL_CYCLES if segment == 0 else EXTEND_CYCLES
+            stop = cycles * self.period
+            netlist, analysis = macro_deck("rf trial", self.header, levels, self.saves, stop, rf_on=self.rf_on,
+                                           hold=precharge, carrier=self.carrier)
+            netlist += f"\n.nodeset v(xdut.ok)={precharge:.6f}"
+            waves, _ = run_spice(netlist, self.folder, f"{self.prefix}trial{number}_{segment}", analysis, self.fixes)
+            check_start(waves, max(precharge, self.reference))
+            earlier = average(waves["time"], waves["i(vhold)"], stop - 2 * AVERAGED * self.period, stop - AVERAGED * self.period)
+            current = average(waves["time"], waves["i(vhold)"], stop - AVERAGED * self.period, stop)
+            print(f"{self.prefix}trial {number}.{segment}: store held at {precharge:.9f} V takes {current:+.4g} A "
+                  f"(the cycles before {earlier:+.4g} A)", file=sys.stderr, flush=True)
+            levels = self.window_means(waves, stop)
+            if abs(current - earlier) <= allowed:
+                break
+        else:
+            return None
+
+        # Read the load with the same operating point as the load curve, so that the two agree
+        trial = {"volts": precharge, "surplus": current, "supplied": current + self.demand([precharge])[0],
+                 "waves": waves, "stop": stop, "means": levels}
+        self.trials.append(trial)
+        return trial
 
 
 # Search

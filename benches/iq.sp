@@ -22,15 +22,22 @@ VLOADSUP LOADSUP 0 {vdd}
 XPGLOAD PG 0 0 LOADSUP LOADSUP PGB sky130_fd_sc_hd__inv_1
 
 .control
-save i(vstore) v(pg) v(ok)
+save i(vstore) v(pg) v(ok) v(vout)
 
 * settle from the operating point, then average the store current
 tran 0.2u 300u
 meas tran istore avg i(vstore) from=200u to=300u
 meas tran pgend find v(pg) at=300u
 meas tran okend find v(ok) at=300u
+meas tran vend find v(vout) at=300u
 echo "PG $&pgend V, OK $&okend V at the end"
-let iq_ua = -istore * 1e6
-print iq_ua
+
+* report only with the bias flag up, since a dead bias draws almost nothing
+if okend > 0.9 * vend
+  let iq_ua = -istore * 1e6
+  print iq_ua
+else
+  echo "bias flag low at the reading, no figure"
+end
 .endc
 .end

@@ -38,7 +38,7 @@ def settled(waves, span=SETTLED_SPAN):
         raise harvest.BenchError(f"a run of {(time[-1] - time[0]) * 1e6:.3g} us is shorter than the settled span")
     inside = time >= time[-1] - span
     ends, means = harvest.cycle_means(time[inside], vout[inside], harvest.PERIOD)
-    if not np.all(np.isfinite(means)) or not np.all(np.isfinite(pg[inside])):
+    if not np.all(np.isfinite(vout[inside])) or not np.all(np.isfinite(pg[inside])):
         raise harvest.BenchError("a wake wave holds a value that is not a number")
     high = bool(np.all(pg[inside] > vout[inside] / 2))
     low_mean, high_mean = float(means.min()), float(means.max())
@@ -67,7 +67,10 @@ def excursion(waves):
 
 def end_state(waves):
     """Node voltages at the end of a run, for the next run's initial conditions."""
-    return {name[2:-1]: float(values[-1]) for name, values in waves.items() if name.startswith("v(")}
+    state = {name[2:-1]: float(values[-1]) for name, values in waves.items() if name.startswith("v(")}
+    if "vout" not in state or not all(np.isfinite(list(state.values()))):
+        raise harvest.BenchError("the run ends with no VOUT or with a value that is not a number")
+    return state
 
 
 def record(waves):

@@ -1,0 +1,248 @@
+"""Loop bench: limiter loop gain on the rectifier's own output, and load steps on the macro with RF"""
+
+import concurrent.futures
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import harvest
+
+# Loop points, named by their shunt current: input power and load
+POINTS = [("1 uA", -14.0, 3e-6), ("60 uA", -6.0, 20e-6), ("full load", 0.0, 20e-6)]
+STEPPED = ["60 uA", "full load"]
+
+# Held stores below the knee, where the shunt is off and the load curve is the limiter's DC state
+HOLDS = (1.19, 1.22)
+SETTLE_SHARE = 0.002
+DIVIDER = 20 / 41
+
+# Load step of 5 uA with 1 ns edges, after a settling span, each level held for STEP_SPAN
+STEP_AMPS, EDGE = 5e-6, 1e-9
+SETTLE_SPAN, STEP_SPAN = 0.4e-6, 1.0e-6
+STEP_POINTS = 20
+DRIFT_VOLTS = 0.5e-3
+LOBE_SHARE = 0.1
+PARALLEL = 2
+
+
+def loop_deck(header, source_amps, rectifier_ohms, iload):
+    """The limiter, bias and monitor on the rectifier's Norton equivalent, the loop broken at the shunt gate."""
+    return "\n".join([
+        "* limiter loop gain by double injection",
+        header,
+        f".param iload={iload:.6g}",
+        "VREF VREF_SRC 0 {vref}",
+        "RREF VREF_SRC REF 10k",
+        f"ISRC 0 VOUT {source_amps:.9g}",
+        f"RRECT VOUT 0 {rectifier_ohms:.9g}",
+        "CSTORE VOUT 0 100p",
+        "ILOAD VOUT 0 {iload}",
+        "XBIAS VOUT IBL IBP OK 0 bias",
+        "XPGDIV VOUT TAPR TAPF 0 pg_div",
+        "XPGMON VOUT TAPR TAPF REF IBP PG 0 pg_monitor",
+        "XPGLOAD PG 0 0 VOUT VOUT PG_B sky130_fd_sc_hd__inv_1",
+        "XDIV VOUT TAP 0 lim_div",
+        "XOTA VOUT TAP REF G IBL 0 lim_ota",
+        "XCLAMP VOUT G OK 0 lim_clamp",
+        "VSH VOUT D 0",
+        "XSHUNT D GS 0 shunt",
+        "CWIRE_TAP TAP 0 5f",
+        "CWIRE_G G 0 10f",
+        "VI G GS dc 0 ac 1",
+        "II 0 GS dc 0 ac 0",
+        ".nodeset v(vout)=1.23 v(tap)=0.6 v(ok)=1.23",
+    ])
+
+
+LOOP_ANALYSIS = """op
+print i(vsh) v(vout) v(ok) v(tap)
+ac dec 20 10 100meg
+let tv = -v(g)/v(gs)
+set injected = $curplot
+alter @vi[acmag] = 0
+alter @ii[acmag] = 1
+ac dec 20 10 100meg
+let ti = -i(vi)/(1 + i(vi))
+let tv = {$injected}.tv
+let tloop = (tv*ti - 1)/(tv + ti + 2)
+let tmag = mag(tloop)
+let tph = cph(tloop)*180/pi
+let gain_low = tmag[0]
+meas ac crossover when tmag=1 fall=1
+meas ac phase find tph at=crossover
+print gain_low"""
+
+
+def printed(log, name):
+    """The last value that ngspice printed or measured under a name, or an error."""
+    found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)", log, re.M | re.I)
+    if not found:
+        raise harvest.BenchError(f"ngspice printed no {name}")
+    try:
+        return float(found[-1])
+    except ValueError:
+        raise harvest.BenchError(f"ngspice printed {name} = {found[-1]!r}") from None
+
+
+def norton(trials):
+    """Short-circuit current and output resistance of the rectifier from two held trials (volts, supplied)."""
+    if len(trials) != 2 or trials[0][0] == trials[1][0]:
+        raise harvest.BenchError("the rectifier's output needs two trials at different voltages")
+    (v1, i1), (v2, i2) = sorted(trials)
+    conductance = -(i2 - i1) / (v2 - v1)
+    if not conductance > 0:
+        raise harvest.BenchError(f"the rectifier gives more current at {v2:.3f} V than at {v1:.3f} V")
+    return i1 + conductance * v1, 1 / conductance
+
+
+def damping_of_margin(margin_deg):
+    """Damping of the second-order closed loop whose open loop has this phase margin."""
+    if not 0 < margin_deg < 90:
+        raise harvest.BenchError(f"a phase margin of {margin_deg} deg has no second-order damping")
+
+    def margin(zeta):
+        return math.degrees(math.atan(2 * zeta / math.sqrt(math.sqrt(1 + 4 * zeta ** 4) - 2 * zeta ** 2)))
+
+    low, high = 1e-6, 10.0
+    for _ in range(100):
+        middle = (low + high) / 2
+        low, high = (middle, high) if margin(middle) < margin_deg else (low, middle)
+    return (low + high) / 2
+
+
+def overshoot_of_margin(margin_deg):
+    """Step overshoot in percent of a second-order loop with this phase margin."""
+    zeta = damping_of_margin(margin_deg)
+    return 100 * math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2)) if zeta < 1 else 0.0
+
+
+def ringing(deviation, share=LOBE_SHARE):
+    """First excursion, overshoot in percent of it, and the number of rings after it, of a settling
+    deviation from its final level.
+
+    The deviation is split into lobes of one sign, and a lobe counts once its peak passes share of the
+    largest excursion, so noise about the final level is no ring. The overshoot is the largest swing
+    to the other side of the final level after the first excursion's peak, against that peak."""
+    deviation = np.asarray(deviation, dtype=float)
+    if deviation.ndim != 1 or len(deviation) < 3 or not np.all(np.isfinite(deviation)):
+        raise harvest.BenchError("a settling deviation needs three or more finite samples")
+    largest = float(np.abs(deviation).max())
+    if largest == 0:
+        raise harvest.BenchError("the deviation never leaves its final level")
+    lobes, sign, peak, start = [], 0, 0.0, None
+    for index, value in enumerate(deviation):
+        if abs(value) < share * largest:
+            continue
+        if np.sign(value) != sign:
+            if sign:
+                lobes.append(peak)
+            sign, peak = np.sign(value), value
+            start = index if start is None else start
+        elif abs(value) > abs(peak):
+            peak = value
+    lobes.append(peak)
+    first = lobes[0]
+    after = deviation[start + int(np.argmax(deviation[start:] * np.sign(first) >= abs(first))):]
+    overshoot = max(0.0, float((-np.sign(first) * after).max()))
+    return first, 100 * overshoot / abs(first), len(lobes) - 1
+
+
+def step_wave(iload, start):
+    """The load's PWL wave: a step up by STEP_AMPS at start and back one span later, 1 ns edges."""
+    back = start + STEP_SPAN
+    points = [(0, iload), (start, iload), (start + EDGE, iload + STEP_AMPS), (back, iload + STEP_AMPS),
+              (back + EDGE, iload)]
+    return "PWL(" + " ".join(f"{time:.9g} {amps:.9g}" for time, amps in points) + ")"
+
+
+def step_figures(time, vout, start):
+    """(first excursion, overshoot, rings) of the step up and of the step down, from VOUT's cycle means,
+    or an error where the store had not settled before the step."""
+    ends, means = harvest.cycle_means(time, vout, harvest.PERIOD)
+    before = means[(ends > start - 0.2e-6) & (ends <= start - 0.1e-6)]
+    last = means[(ends > start - 0.1e-6) & (ends <= start)]
+    if not len(before) or not len(last):
+        raise harvest.BenchError("the run holds no span before the step")
+    if abs(last.mean() - before.mean()) > DRIFT_VOLTS:
+        raise harvest.BenchError(f"VOUT still drifts by {(last.mean() - before.mean()) * 1e3:.2f} mV before the step")
+    found = []
+    for edge in (start, start + STEP_SPAN):
+        inside = (ends > edge) & (ends <= edge + STEP_SPAN)
+        segment, at = means[inside], ends[inside]
+        final = segment[at > edge + 0.75 * STEP_SPAN].mean()
+        found.append(ringing(segment - final))
+    return found
+
+
+def main():
+    reference = harvest.parameter("vref")
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    header, subcircuits = harvest.bench_header()
+    devices = harvest.kit_devices(subcircuits, "hilwatt", harvest.MACRO_PINS, "xdut")
+    chain = [device for device in devices if device[0].startswith("xdut.xrect.")]
+    saves = harvest.save_lines(chain, ["vout", "pg"])
+    fixes = harvest.diode_fixes(devices)
+
+    def point(index):
+        label, prf_dbm, iload = POINTS[index]
+        tag = f"p{index + 1}_"
+        point_header = f"{header}\n.param prf_dbm={prf_dbm:g} iload={iload:.6g} rload=1e12"
+        store = harvest.HeldStore(point_header, fixes, saves, folder, reference, prefix=tag)
+
+        # Rectifier's output from two held stores below the knee
+        allowed = SETTLE_SHARE * (iload + 1e-6)
+        for volts in HOLDS:
+            if store.measure(volts, allowed) is None:
+                raise harvest.BenchError(f"point {label}: the trial at {volts} V has not settled")
+        source, ohms = norton([(trial["volts"], trial["supplied"]) for trial in store.trials])
+
+        # Loop gain on that output
+        _, log = harvest.run_spice(loop_deck(header, source, ohms, iload), folder, f"{tag}loop", LOOP_ANALYSIS, write=False)
+        shunt, vout, ok, tap = (printed(log, name) for name in ("i(vsh)", "v(vout)", "v(ok)", "v(tap)"))
+        crossover, margin = printed(log, "crossover"), 180 + printed(log, "phase")
+        summary = (f"point {label} ({prf_dbm:g} dBm, {iload * 1e6:g} uA load): rectifier {source * 1e6:.3f} uA "
+                   f"behind {ohms / 1e3:.2f} kohm, shunt {shunt * 1e6:.4g} uA at VOUT {vout:.5f} V, "
+                   f"loop gain {printed(log, 'gain_low'):.1f} at 10 Hz, crossover {crossover:.4g} Hz, margin {margin:.2f} deg")
+        print(summary, file=sys.stderr, flush=True)
+        if ok < 0.9 * vout or abs(tap - vout * DIVIDER) > 5e-3:
+            raise harvest.BenchError(f"point {label}: bias flag low ({ok:.3f} V) or divider off ({tap:.4f} V)")
+        if label not in STEPPED:
+            return margin, []
+
+        # Load step on the macro, from the held state scaled to the loop's balance
+        held = store.trials[-1]
+        levels = {node: volts * vout / held["volts"] for node, volts in held["means"].items() if node.startswith("xdut.xrect.")}
+        levels["vout"] = vout
+        stop = SETTLE_SPAN + 2 * STEP_SPAN
+        netlist, analysis = harvest.macro_deck(f"load step at {label}", point_header, levels, [".save v(vout) v(pg)"], stop,
+                                               points_per_cycle=STEP_POINTS, load=step_wave(iload, SETTLE_SPAN))
+        netlist += f"\n.nodeset v(xdut.ok)={vout:.6f}"
+        waves = harvest.run_spice(netlist, folder, f"{tag}step", analysis, fixes)[0]
+        steps = step_figures(waves["time"], waves["v(vout)"], SETTLE_SPAN)
+        expected = overshoot_of_margin(margin)
+        for name, (first, overshoot, rings) in zip(("up", "down"), steps):
+            print(f"point {label}: load step {name}, first excursion {first * 1e3:+.3f} mV, overshoot {overshoot:.1f} % "
+                  f"({expected:.1f} % for a second-order loop with this margin), {rings} rings", file=sys.stderr, flush=True)
+        return margin, [(overshoot, rings, expected) for _, overshoot, rings in steps]
+
+    with concurrent.futures.ThreadPoolExecutor(PARALLEL) as pool:
+        results = list(pool.map(point, range(len(POINTS))))
+
+    steps = [step for _, found in results for step in found]
+    print(f"pm_deg = {min(margin for margin, _ in results):.3f}")
+    print(f"step_overshoot_pct = {max(overshoot for overshoot, _, _ in steps):.2f}")
+    print(f"step_rings = {max(rings for _, rings, _ in steps)}")
+    print(f"step_excess_pp = {max(overshoot - expected for overshoot, _, expected in steps):.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except harvest.BenchError as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
