@@ -90,8 +90,9 @@ review-e3: setup layout
 	-$(SIM) rf --corner tt $(MINUS10) -D rf_options=--carrier=902e6 --samples 0 --out $(REVIEW)/e3_902 -j 1
 	-$(SIM) rf --corner tt $(MINUS10) -D rf_options=--carrier=928e6 --samples 0 --out $(REVIEW)/e3_928 -j 1
 
+# The weak catch on the macro: -14 dBm with 3 uA, the store rising from 1.15 V, 30 us at every corner
 review-e7: setup layout
-	$(SIM) limstep --samples 0 --out $(REVIEW)/e7_limstep -j 3
+	$(SIM) limstep $(MINUS14) --samples 0 --out $(REVIEW)/e7_limstep -j 3
 
 # Weak rows one to three decibels below their point, at every corner
 weak-margin: setup layout

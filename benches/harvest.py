@@ -288,8 +288,10 @@ class HeldStore:
     """Trials of the macro with its store held at a voltage by VHOLD, and the current that the load,
     limiter, monitor and bias draw there with RF off."""
 
-    def __init__(self, header, fixes, saves, folder, reference, carrier=FREQUENCY, rf_on=1, prefix=""):
+    def __init__(self, header, fixes, saves, folder, reference, carrier=FREQUENCY, rf_on=1, prefix="",
+                 cycles=TRIAL_CYCLES, points_per_cycle=40):
         self.header, self.fixes, self.folder = header, fixes, Path(folder)
+        self.cycles, self.points_per_cycle = cycles, points_per_cycle
         self.saves = [*saves, ".save i(vhold)"]
         self.reference, self.carrier, self.rf_on, self.prefix = reference, carrier, rf_on, prefix
         self.period = 1 / carrier
@@ -337,10 +339,10 @@ class HeldStore:
         number = len(self.trials) + 1
         levels = self.start_levels(precharge)
         for segment in range(EXTENSIONS + 1):
-            cycles = TRIAL_CYCLES if segment == 0 else EXTEND_CYCLES
+            cycles = self.cycles if segment == 0 else EXTEND_CYCLES
             stop = cycles * self.period
             netlist, analysis = macro_deck("rf trial", self.header, levels, self.saves, stop, rf_on=self.rf_on,
-                                           hold=precharge, carrier=self.carrier)
+                                           hold=precharge, carrier=self.carrier, points_per_cycle=self.points_per_cycle)
             netlist += f"\n.nodeset v(xdut.ok)={precharge:.6f}"
             waves, _ = run_spice(netlist, self.folder, f"{self.prefix}trial{number}_{segment}", analysis, self.fixes)
             check_start(waves, max(precharge, self.reference))

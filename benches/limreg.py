@@ -1,6 +1,7 @@
-"""Limiter regulation bench: the macro at 0 dBm and 20 uA settling from above the band"""
+"""Limiter regulation bench: the macro's balance at 0 dBm and 20 uA, and the boost left on there"""
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -8,12 +9,15 @@ import numpy as np
 
 import harvest
 
-# Full 0 dBm shunt current with the 20 uA load, from a store caught above the band, so the boost is on
+# Full 0 dBm shunt current with the 20 uA load
 PRF_DBM, ILOAD = 0.0, 20e-6
-START_VOLTS = 1.27
-RUN_CYCLES, AVERAGED = 550, 100
-POINTS_PER_CYCLE = 20
-DRIFT_VOLTS = 1e-3
+
+# The rectifier's current from a held store just below the knee, where it varies by under a microamp
+# over the few millivolts to the balance. The limiter's own current is read on a grid above it.
+HELD_VOLTS = 1.225
+GRID = np.arange(1.225, 1.2651, 0.0025)
+TRIAL_CYCLES, TRIAL_POINTS = 200, 30
+SETTLE_AMPS = 10e-6
 
 # The boost's follower: the device from the boost switch's node SW onto the OTA's output, the shunt gate
 BOOST_NODES = ("xdut.xlim.xota.sw", "xdut.xlim.g")
@@ -32,44 +36,75 @@ def probe(path, model):
     return f"@m.{path}.m{model}[id]"
 
 
-def settled_figures(time, vout, pg, ok, boost, period=harvest.PERIOD):
-    """Mean VOUT and boost current over the last cycles, or None with the reason where the store still
-    drifts, PG or the bias flag is low at the end."""
-    stop = time[-1]
-    last = harvest.average(time, vout, stop - AVERAGED * period, stop)
-    before = harvest.average(time, vout, stop - 2 * AVERAGED * period, stop - AVERAGED * period)
-    if not np.all(np.isfinite(boost)):
-        raise harvest.BenchError("the boost current holds a value that is not a number")
-    if abs(last - before) > DRIFT_VOLTS:
-        return None, f"VOUT still moves from {before:.5f} to {last:.5f} V"
-    if pg[-1] < vout[-1] / 2 or ok[-1] < 0.9 * vout[-1]:
-        return None, f"PG ({pg[-1]:.3f} V) or the bias flag ({ok[-1]:.3f} V) is low at the end"
-    return (last, harvest.average(time, boost, stop - AVERAGED * period, stop)), f"VOUT moves {(last - before) * 1e3:+.3f} mV"
+def balance(volts, drawn, supplied):
+    """Store voltage at which the current drawn by the load and the limiter meets the rectifier's, by
+    interpolating the logarithm of the drawn current between grid points, or None outside the grid."""
+    volts, drawn = np.asarray(volts, dtype=float), np.asarray(drawn, dtype=float)
+    if volts.shape != drawn.shape or len(volts) < 2 or np.any(np.diff(volts) <= 0) or not np.all(np.isfinite(drawn)):
+        raise harvest.BenchError("the limiter's current needs a rising grid of two or more finite points")
+    if np.any(drawn <= 0) or np.any(np.diff(drawn) < 0):
+        raise harvest.BenchError("the limiter's current must be positive and rise with the store")
+    if not drawn[0] <= supplied <= drawn[-1]:
+        return None
+    upper = int(np.searchsorted(drawn, supplied))
+    if upper == 0:
+        return float(volts[0])
+    low, high = np.log(drawn[upper - 1]), np.log(drawn[upper])
+    share = (np.log(supplied) - low) / (high - low) if high > low else 0.0
+    return float(volts[upper - 1] + share * (volts[upper] - volts[upper - 1]))
+
+
+def operating_points(header, fixes, folder, name, volts, vectors):
+    """{vector: [value at each voltage]} of the macro with RF off and the store held at each voltage."""
+    netlist, _ = harvest.macro_deck("limiter at held stores", header, {}, [], 1e-9, rf_on=0, hold=volts[0])
+    netlist += f"\n.nodeset v(xdut.ok)={max(volts):.6f}"
+    steps = " ".join(f"{volt:.9g}" for volt in volts)
+    analysis = f"foreach level {steps}\nalter vhold dc = $level\nop\nprint {' '.join(vectors)}\nend"
+    _, log = harvest.run_spice(netlist, folder, name, analysis, fixes, write=False)
+    found = {}
+    for vector in vectors:
+        values = re.findall(rf"^{re.escape(vector)} = (\S+)", log, re.M | re.I)
+        if len(values) != len(volts):
+            raise harvest.BenchError(f"{name} printed {len(values)} values of {vector} for {len(volts)} stores")
+        found[vector] = [float(value) for value in values]
+    return found
 
 
 def main():
+    reference = harvest.parameter("vref")
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     header, subcircuits = harvest.bench_header()
     header += f"\n.param prf_dbm={PRF_DBM:g} iload={ILOAD:.6g} rload=1e12"
     devices = harvest.kit_devices(subcircuits, "hilwatt", harvest.MACRO_PINS, "xdut")
+    chain = [device for device in devices if device[0].startswith("xdut.xrect.")]
     fixes = harvest.diode_fixes(devices)
     current = probe(*boost_device(devices))
 
-    # Catch a store above the band, then settle at full load
-    levels = harvest.stage_levels(START_VOLTS, resolved=False)
-    saves = [".save v(vout) v(pg) v(xdut.ok) v(xdut.xlim.tap)", f".save {current}"]
-    netlist, analysis = harvest.macro_deck("full load from above the band", header, levels, saves,
-                                           RUN_CYCLES * harvest.PERIOD, points_per_cycle=POINTS_PER_CYCLE)
-    netlist += f"\n.nodeset v(xdut.ok)={START_VOLTS:.6f}"
-    waves = harvest.run_spice(netlist, folder, "limreg", analysis, fixes)[0]
-    harvest.check_start(waves, START_VOLTS)
-    found, summary = settled_figures(waves["time"], waves["v(vout)"], waves["v(pg)"], waves["v(xdut.ok)"],
-                                     waves[current.lower()])
-    print(f"full load from {START_VOLTS} V: peak {waves['v(vout)'].max():.4f} V, {summary}", file=sys.stderr)
-    if found is None:
-        print("no figure", file=sys.stderr)
+    # Rectifier's current into a held store
+    store = harvest.HeldStore(header, fixes, harvest.save_lines(chain, ["vout", "pg"]), folder, reference,
+                              cycles=TRIAL_CYCLES, points_per_cycle=TRIAL_POINTS)
+    trial = store.measure(HELD_VOLTS, SETTLE_AMPS)
+    if trial is None:
+        print(f"the held store at {HELD_VOLTS} V has not settled, so no figure is printed", file=sys.stderr)
         return 0
-    level, boost = found
+
+    # Balance against the limiter's current on the grid
+    drawn = [-amps for amps in operating_points(header, fixes, folder, "grid", list(GRID), ["i(vhold)"])["i(vhold)"]]
+    level = balance(GRID, drawn, trial["supplied"])
+    if level is None:
+        print(f"the rectifier's {trial['supplied'] * 1e6:.2f} uA meets the limiter outside {GRID[0]:.4f} to "
+              f"{GRID[-1]:.4f} V, so no figure is printed", file=sys.stderr)
+        return 0
+
+    # Boost current and flags at the balance
+    found = operating_points(header, fixes, folder, "balance", [level], ["i(vhold)", current, "v(pg)", "v(xdut.ok)"])
+    boost, pg, ok = found[current][0], found["v(pg)"][0], found["v(xdut.ok)"][0]
+    print(f"rectifier {trial['supplied'] * 1e6:.2f} uA at {HELD_VOLTS} V meets the limiter at {level:.5f} V, where it "
+          f"draws {-found['i(vhold)'][0] * 1e6:.2f} uA, the boost passes {boost * 1e9:.3f} nA, PG {pg:.3f} V, "
+          f"OK {ok:.3f} V", file=sys.stderr)
+    if pg < level / 2 or ok < 0.9 * level:
+        print("PG or the bias flag is low at the balance, so no figure is printed", file=sys.stderr)
+        return 0
     print(f"vout_v = {level:.5f}")
     print(f"boost_on_ua = {boost * 1e6:.5f}")
     return 0

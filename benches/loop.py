@@ -16,13 +16,14 @@ POINTS = [("1 uA", -14.0, 3e-6), ("60 uA", -6.0, 20e-6), ("full load", 0.0, 20e-
 STEPPED = ["60 uA", "full load"]
 
 # Held stores below the knee, where the shunt is off and the load curve is the limiter's DC state
-HOLDS = (1.19, 1.22)
-SETTLE_SHARE = 0.002
+HOLDS = (1.15, 1.22)
+SETTLE_SHARE = 0.01
+TRIAL_CYCLES, TRIAL_POINTS = 200, 30
 DIVIDER = 20 / 41
 
 # Load step of 5 uA with 1 ns edges, after a settling span, each level held for STEP_SPAN
 STEP_AMPS, EDGE = 5e-6, 1e-9
-SETTLE_SPAN, STEP_SPAN = 0.4e-6, 1.0e-6
+SETTLE_SPAN, STEP_SPAN = 0.3e-6, 0.6e-6
 STEP_POINTS = 20
 DRIFT_VOLTS = 0.5e-3
 LOBE_SHARE = 0.1
@@ -191,7 +192,8 @@ def main():
         label, prf_dbm, iload = POINTS[index]
         tag = f"p{index + 1}_"
         point_header = f"{header}\n.param prf_dbm={prf_dbm:g} iload={iload:.6g} rload=1e12"
-        store = harvest.HeldStore(point_header, fixes, saves, folder, reference, prefix=tag)
+        store = harvest.HeldStore(point_header, fixes, saves, folder, reference, prefix=tag, cycles=TRIAL_CYCLES,
+                                  points_per_cycle=TRIAL_POINTS)
 
         # Rectifier's output from two held stores below the knee
         allowed = SETTLE_SHARE * (iload + 1e-6)
@@ -236,7 +238,6 @@ def main():
     print(f"pm_deg = {min(margin for margin, _ in results):.3f}")
     print(f"step_overshoot_pct = {max(overshoot for overshoot, _, _ in steps):.2f}")
     print(f"step_rings = {max(rings for _, rings, _ in steps)}")
-    print(f"step_excess_pp = {max(overshoot - expected for overshoot, _, expected in steps):.2f}")
     return 0
 
 

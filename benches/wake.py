@@ -110,6 +110,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--settle", type=float, help="run only the wake from empty, this many seconds, and print its final VOUT")
     parser.add_argument("--record", type=float, help="run only the wake from empty, this many seconds, and print its settling")
+    parser.add_argument("--start", type=float, help="with --record, start from a store precharged to this voltage, not empty")
     parser.add_argument("--cases", type=cases_of, default=CASES, help=f"comma-separated cases to run, of {','.join(CASES)}")
     options = parser.parse_args()
     iload = harvest.parameter("iload")
@@ -150,8 +151,14 @@ def main():
     # It takes 20 points a cycle, as the rf testbench's free run does, because a 100 us record at
     # 30 points took over 30 minutes at tt.
     if options.record:
-        deck = harvest.macro_deck("record from empty", header, {}, [".save v(vout) v(pg) v(xdut.ok)"], options.record,
-                                  uic=True, points_per_cycle=RECORD_POINTS)
+        saved = [".save v(vout) v(pg) v(xdut.ok)"]
+        if options.start is None:
+            deck = harvest.macro_deck("record from empty", header, {}, saved, options.record, uic=True,
+                                      points_per_cycle=RECORD_POINTS)
+        else:
+            deck = harvest.macro_deck(f"record from {options.start} V", header, harvest.stage_levels(options.start, resolved=False),
+                                      saved, options.record, points_per_cycle=RECORD_POINTS)
+            deck = (deck[0] + f"\n.nodeset v(xdut.ok)={options.start:.6f}", deck[1])
         waves = harvest.run_spice(deck[0], folder, "record", deck[1], fixes, minutes=170)[0]
         return record(waves)
 

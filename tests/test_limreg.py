@@ -10,46 +10,32 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import harvest  # noqa: E402
 import limreg  # noqa: E402
 
-PERIOD = harvest.PERIOD
+
+def test_balance_on_an_exponential_limiter():
+    print("balance: 21 uA plus a shunt that grows tenfold every 10 mV, against 770 uA")
+    volts = np.arange(1.225, 1.2651, 0.0025)
+    drawn = 21e-6 + 1e-6 * 10 ** ((volts - 1.2) / 0.01)
+    level = limreg.balance(volts, drawn, 770e-6)
+    assert level == pytest.approx(1.2 + 0.01 * np.log10(749), abs=0.2e-3)
 
 
-def run(vout_of, boost_of, pg=1.0, ok=1.0):
-    time = np.linspace(0, 550 * PERIOD, 550 * 20 + 1)
-    vout = vout_of(time) + 0.01 * np.sin(2 * np.pi * time / PERIOD)
-    return time, vout, pg * vout, ok * vout, boost_of(time)
+def test_balance_outside_the_grid_is_none():
+    volts = [1.22, 1.23, 1.24]
+    assert limreg.balance(volts, [20e-6, 30e-6, 40e-6], 50e-6) is None
+    assert limreg.balance(volts, [20e-6, 30e-6, 40e-6], 10e-6) is None
+    assert limreg.balance(volts, [20e-6, 30e-6, 40e-6], 30e-6) == pytest.approx(1.23)
 
 
-def test_settled_level_and_boost_current():
-    print("limreg: 1.235 V with ripple, boost decaying from 20 uA to 0.3 uA")
-    found, summary = limreg.settled_figures(*run(lambda time: np.full_like(time, 1.235),
-                                                  lambda time: 0.3e-6 + 20e-6 * np.exp(-time / 20e-9)))
-    level, boost = found
-    assert level == pytest.approx(1.235, abs=1e-4)
-    assert boost == pytest.approx(0.3e-6, rel=0.01)
-
-
-def test_negative_boost_current_keeps_its_sign():
-    level, boost = limreg.settled_figures(*run(lambda time: np.full_like(time, 1.235),
-                                                lambda time: np.full_like(time, -2e-9)))[0]
-    assert boost == pytest.approx(-2e-9)
-
-
-def test_a_drifting_store_gives_no_figure():
-    found, summary = limreg.settled_figures(*run(lambda time: 1.22 + 0.05 * time / time[-1], lambda time: 0 * time))
-    assert found is None
-    assert "moves" in summary
-
-
-@pytest.mark.parametrize("pg, ok", [(0.0, 1.0), (1.0, 0.2)])
-def test_pg_or_bias_flag_low_gives_no_figure(pg, ok):
-    found, summary = limreg.settled_figures(*run(lambda time: np.full_like(time, 1.235), lambda time: 0 * time, pg, ok))
-    assert found is None
-    assert "low" in summary
-
-
-def test_garbled_boost_current_fails():
+@pytest.mark.parametrize("volts, drawn", [
+    ([1.22, 1.23], [20e-6, 10e-6]),
+    ([1.23, 1.22], [10e-6, 20e-6]),
+    ([1.22], [10e-6]),
+    ([1.22, 1.23], [10e-6, np.nan]),
+    ([1.22, 1.23], [-1e-6, 2e-6]),
+])
+def test_balance_refuses_garbled_grids(volts, drawn):
     with pytest.raises(harvest.BenchError):
-        limreg.settled_figures(*run(lambda time: np.full_like(time, 1.235), lambda time: np.full_like(time, np.nan)))
+        limreg.balance(volts, drawn, 15e-6)
 
 
 def test_boost_device_is_found_by_its_nodes():
