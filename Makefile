@@ -117,18 +117,18 @@ TEMPCO_SHORT = pg loop start
 bias-tempco: setup layout
 	status=0; \
 	$(SIM) $(TEMPCO_SHORT) dropout --corner ss_cold,ff_hot --samples 0 --out $(TEMPCO)/plain -j 2 || status=1; \
-	$(SIM) wake --corner ss_cold,ff_hot --samples 0 --out $(TEMPCO)/plain_wake -j 1 || status=1; \
+	$(SIM) wake --corner ss_cold,ff_hot --samples 0 --out $(TEMPCO)/plain_wake -j 1 -D pool=3 || status=1; \
 	signoff sim benches/tempco.toml $(TEMPCO_SHORT) dropout_tc --corner ss_cold_tc,ff_hot_tc --samples 0 \
 	    --out $(TEMPCO)/kit -j 2 || status=1; \
 	signoff sim benches/tempco.toml wake_tc --corner ss_cold_tc,ff_hot_tc --at prf_dbm=0 --at iload=20e-6 --samples 0 \
-	    --out $(TEMPCO)/kit_wake -j 1 || status=1; \
+	    --out $(TEMPCO)/kit_wake -j 1 -D pool=3 || status=1; \
 	exit $$status
 
 # Model parameters at every corner from the model testbench, then the datasheet's model curves and loss
-# budget. Each corner's testbench runs four simulations at a time of its own.
+# budget. Each corner's testbench runs two simulations at a time of its own.
 model-curves: setup layout
 	status=0; \
-	$(SIM) model --corner tt,ss_cold,ff_hot --samples 0 --out build/model/all -j 3 || status=1; \
+	$(SIM) model --corner tt,ss_cold,ff_hot --samples 0 --out build/model/all -j 3 -D pool=2 || status=1; \
 	for corner in tt ss_cold ff_hot; do \
 	    cp build/model/all/spec/model/$$corner/model_parameters.json doc/model/parameters_$$corner.json || status=1; \
 	    cp build/model/all/spec/model/$$corner/model_record.json doc/model/record_$$corner.json || status=1; \
@@ -144,7 +144,7 @@ WAKE_CORNERS = ss_cold tt
 wake-plot: setup layout
 	status=0; pids=""; \
 	for corner in $(WAKE_CORNERS); do \
-	    $(SIM) wake --corner $$corner --at prf_dbm=0 --at iload=20e-6 --samples 0 --out $(WAKE_PLOT)/$$corner -j 1 & \
+	    $(SIM) wake --corner $$corner --at prf_dbm=0 --at iload=20e-6 --samples 0 --out $(WAKE_PLOT)/$$corner -j 1 -D pool=3 & \
 	    pids="$$pids $$!"; \
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \

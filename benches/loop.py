@@ -1,5 +1,6 @@
 """Loop bench: limiter loop gain on the rectifier's own output, and load steps on the macro with RF"""
 
+import argparse
 import concurrent.futures
 import math
 import os
@@ -27,7 +28,6 @@ SETTLE_SPAN, STEP_SPAN = 0.3e-6, 0.6e-6
 STEP_POINTS = 20
 DRIFT_VOLTS = 0.5e-3
 LOBE_SHARE = 0.1
-PARALLEL = 2
 
 
 def loop_deck(header, source_amps, rectifier_ohms, iload):
@@ -180,6 +180,9 @@ def step_figures(time, vout, start):
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--pool", type=int, default=1, help="simulations at a time")
+    options = parser.parse_args()
     reference = harvest.parameter("vref")
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     header, subcircuits = harvest.bench_header()
@@ -231,7 +234,7 @@ def main():
                   f"({expected:.1f} % for a second-order loop with this margin), {rings} rings", file=sys.stderr, flush=True)
         return margin, [(overshoot, rings, expected) for _, overshoot, rings in steps]
 
-    with concurrent.futures.ThreadPoolExecutor(PARALLEL) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max(1, options.pool)) as pool:
         results = list(pool.map(point, range(len(POINTS))))
 
     steps = [step for _, found in results for step in found]

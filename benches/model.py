@@ -188,8 +188,8 @@ def switch_tables(cases, readings, rest, division, threshold):
     return conductance, loss, susceptance
 
 
-def extract(folder, header, netlist_text, workers):
-    """Run the block simulations at this corner and return the model's parameters."""
+def extract(folder, header, netlist_text, pool):
+    """Run the block simulations at this corner on a pool of workers and return the model's parameters."""
     folder = Path(folder)
     cases = list(itertools.product(AMPLITUDES, STAGE_VOLTS))
     parts = [cases[start::GRID_RUNS] for start in range(GRID_RUNS)]
@@ -222,12 +222,11 @@ def extract(folder, header, netlist_text, workers):
         return -printed(log, ["i(vout)"])[0]
 
     print(f"model: block simulations in {folder}", file=sys.stderr, flush=True)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        grids = [pool.submit(grid, index) for index in range(GRID_RUNS)]
-        resting, dividing = pool.submit(rest), pool.submit(division)
-        drawn = [pool.submit(aux, volts) for volts in AUX_VOLTS]
-        grid_readings = [reading.result() for reading in grids]
-        rest_log, division_log, aux_current = resting.result(), dividing.result(), [job.result() for job in drawn]
+    grids = [pool.submit(grid, index) for index in range(GRID_RUNS)]
+    resting, dividing = pool.submit(rest), pool.submit(division)
+    drawn = [pool.submit(aux, volts) for volts in AUX_VOLTS]
+    grid_readings = [reading.result() for reading in grids]
+    rest_log, division_log, aux_current = resting.result(), dividing.result(), [job.result() for job in drawn]
 
     # Stage at rest and wells; the stage's own source takes the rest current, so a delivered current is negative
     count = len(STAGE_VOLTS)
@@ -311,19 +310,19 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--parameters", help="use this parameter file instead of the block simulations")
     parser.add_argument("--no-transistors", action="store_true", help="skip the rf searches")
+    parser.add_argument("--pool", type=int, default=1, help="simulations at a time")
     options = parser.parse_args()
 
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     header, _ = harvest.bench_header()
     netlist_text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    # Run the two searches beside two block simulations at a time, so that the three corners' testbenches
-    # leave the sign-off's longer wake testbenches most of the machine
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+    # Run the two searches and the block simulations on one pool
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, options.pool)) as pool:
         searches = [] if options.no_transistors else [pool.submit(transistor_pce, folder, *point) for point in POINTS_COMPARED]
         if options.parameters:
             parameters = harvester.load(options.parameters)
         else:
-            parameters = harvester.check(extract(folder, header, netlist_text, workers=2))
+            parameters = harvester.check(extract(folder, header, netlist_text, pool))
             parameters["source"] = (f"written by benches/model.py from block simulations at corner "
                                     f"{os.environ.get('SIGNOFF_CORNER', 'unknown')}")
             (folder / "model_parameters.json").write_text(json.dumps(parameters, indent=1))

@@ -21,7 +21,6 @@ LIMITER = "xdut.xlim"
 CASES = ["empty", "rest", *(f"sag{level}" for level in SAG_VOLTS)]
 POINTS_PER_CYCLE = 30
 RECORD_POINTS = 20
-PARALLEL = 3
 
 
 def final_level(waves):
@@ -111,6 +110,7 @@ def main():
     parser.add_argument("--settle", type=float, help="run only the wake from empty, this many seconds, and print its final VOUT")
     parser.add_argument("--record", type=float, help="run only the wake from empty, this many seconds, and print its settling")
     parser.add_argument("--start", type=float, help="with --record, start from a store precharged to this voltage, not empty")
+    parser.add_argument("--pool", type=int, default=1, help="simulations at a time")
     parser.add_argument("--cases", type=cases_of, default=CASES, help=f"comma-separated cases to run, of {','.join(CASES)}")
     options = parser.parse_args()
     iload = harvest.parameter("iload")
@@ -188,7 +188,7 @@ def main():
         return awake, worst, max(past, returned)
 
     runs = {"empty": empty, "rest": rest, **{f"sag{level}": functools.partial(sag, level) for level in SAG_VOLTS}}
-    with concurrent.futures.ThreadPoolExecutor(PARALLEL) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max(1, options.pool)) as pool:
         cases = [pool.submit(runs[case]) for case in options.cases]
         results = [case.result() for case in cases]
 
