@@ -24,7 +24,7 @@ DIVIDER = 20 / 41
 
 # Load step of 5 uA with 1 ns edges, after a settling span, each level held for STEP_SPAN
 STEP_AMPS, EDGE = 5e-6, 1e-9
-SETTLE_SPAN, STEP_SPAN = 0.3e-6, 0.6e-6
+SETTLE_SPAN, STEP_SPAN = 0.4e-6, 0.6e-6
 STEP_POINTS = 20
 DRIFT_VOLTS = 0.5e-3
 LOBE_SHARE = 0.1
@@ -122,34 +122,26 @@ def overshoot_of_margin(margin_deg):
 
 
 def ringing(deviation, share=LOBE_SHARE):
-    """First excursion, overshoot in percent of it, and the number of rings after it, of a settling
-    deviation from its final level.
+    """Largest excursion, overshoot in percent of it, and the number of rings after it, of a deviation
+    from the level that a step leaves and returns to.
 
-    The deviation is split into lobes of one sign, and a lobe counts once its peak passes share of the
-    largest excursion, so noise about the final level is no ring. The overshoot is the largest swing
-    to the other side of the final level after the first excursion's peak, against that peak."""
+    From the largest excursion on, the deviation is split into lobes of one sign, and a lobe counts
+    once its peak passes share of that excursion, so noise about the level is no ring. The overshoot
+    is the largest swing to the other side of the level after the excursion, against the excursion."""
     deviation = np.asarray(deviation, dtype=float)
     if deviation.ndim != 1 or len(deviation) < 3 or not np.all(np.isfinite(deviation)):
         raise harvest.BenchError("a settling deviation needs three or more finite samples")
-    largest = float(np.abs(deviation).max())
-    if largest == 0:
-        raise harvest.BenchError("the deviation never leaves its final level")
-    lobes, sign, peak, start = [], 0, 0.0, None
-    for index, value in enumerate(deviation):
-        if abs(value) < share * largest:
-            continue
-        if np.sign(value) != sign:
-            if sign:
-                lobes.append(peak)
-            sign, peak = np.sign(value), value
-            start = index if start is None else start
-        elif abs(value) > abs(peak):
-            peak = value
-    lobes.append(peak)
-    first = lobes[0]
-    after = deviation[start + int(np.argmax(deviation[start:] * np.sign(first) >= abs(first))):]
+    peak_index = int(np.argmax(np.abs(deviation)))
+    first = float(deviation[peak_index])
+    if first == 0:
+        raise harvest.BenchError("the deviation never leaves its level")
+    after = deviation[peak_index:]
+    rings, sign = 0, np.sign(first)
+    for value in after:
+        if abs(value) >= share * abs(first) and np.sign(value) != sign:
+            rings, sign = rings + 1, np.sign(value)
     overshoot = max(0.0, float((-np.sign(first) * after).max()))
-    return first, 100 * overshoot / abs(first), len(lobes) - 1
+    return first, 100 * overshoot / abs(first), rings
 
 
 def step_wave(iload, start):
@@ -161,8 +153,8 @@ def step_wave(iload, start):
 
 
 def step_figures(time, vout, start):
-    """(first excursion, overshoot, rings) of the step up and of the step down, from VOUT's cycle means,
-    or an error where the store had not settled before the step."""
+    """(largest excursion, overshoot, rings) of the step up and of the step down from VOUT's cycle means,
+    both against the level before the step, or an error where the store had not settled before it."""
     ends, means = harvest.cycle_means(time, vout, harvest.PERIOD)
     before = means[(ends > start - 0.2e-6) & (ends <= start - 0.1e-6)]
     last = means[(ends > start - 0.1e-6) & (ends <= start)]
@@ -170,12 +162,11 @@ def step_figures(time, vout, start):
         raise harvest.BenchError("the run holds no span before the step")
     if abs(last.mean() - before.mean()) > DRIFT_VOLTS:
         raise harvest.BenchError(f"VOUT still drifts by {(last.mean() - before.mean()) * 1e3:.2f} mV before the step")
+    level = last.mean()
     found = []
     for edge in (start, start + STEP_SPAN):
         inside = (ends > edge) & (ends <= edge + STEP_SPAN)
-        segment, at = means[inside], ends[inside]
-        final = segment[at > edge + 0.75 * STEP_SPAN].mean()
-        found.append(ringing(segment - final))
+        found.append(ringing(means[inside] - level))
     return found
 
 
@@ -187,8 +178,7 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     header, subcircuits = harvest.bench_header()
     devices = harvest.kit_devices(subcircuits, "hilwatt", harvest.MACRO_PINS, "xdut")
-    chain = [device for device in devices if device[0].startswith("xdut.xrect.")]
-    saves = harvest.save_lines(chain, ["vout", "pg"])
+    saves = harvest.save_lines(devices, ["vout", "pg"])
     fixes = harvest.diode_fixes(devices)
 
     def point(index):
@@ -218,10 +208,14 @@ def main():
         if label not in STEPPED:
             return margin, []
 
-        # Load step on the macro, from the held state scaled to the loop's balance
-        held = store.trials[-1]
-        levels = {node: volts * vout / held["volts"] for node, volts in held["means"].items() if node.startswith("xdut.xrect.")}
-        levels["vout"] = vout
+        # Hold the store at the loop's balance, so that every node starts settled, then step the load
+        # The divider's tap settles with a time constant near 3 us after a fast move of the store, so
+        # the run must not start off the balance.
+        held = store.measure(vout, allowed)
+        if held is None:
+            raise harvest.BenchError(f"point {label}: the trial at the balance, {vout:.5f} V, has not settled")
+        print(f"point {label}: the store held at the balance takes {held['surplus'] * 1e6:+.3f} uA", file=sys.stderr, flush=True)
+        levels = dict(held["means"], vout=vout)
         stop = SETTLE_SPAN + 2 * STEP_SPAN
         netlist, analysis = harvest.macro_deck(f"load step at {label}", point_header, levels, [".save v(vout) v(pg)"], stop,
                                                points_per_cycle=STEP_POINTS, load=step_wave(iload, SETTLE_SPAN))

@@ -118,3 +118,19 @@ def test_printed_values_are_read_and_missing_ones_fail():
         loop.printed(log, "gain_low")
     with pytest.raises(harvest.BenchError, match="bad"):
         loop.printed(log, "bad")
+
+
+def test_a_slow_tail_is_no_ring():
+    print("ringing: a dip of about 3 mV that recovers over 1 us, cut off after 0.6 us")
+    time = np.linspace(0, 0.6e-6, 601)
+    deviation = -3.5e-3 * (np.exp(-time / 1e-6) - np.exp(-time / 50e-9))
+    first, overshoot, rings = loop.ringing(deviation)
+    assert first == pytest.approx(-3.5e-3 * (np.exp(-time / 1e-6) - np.exp(-time / 50e-9)).max(), rel=0.01)
+    assert (overshoot, rings) == (0.0, 0)
+
+
+def test_ringing_starts_at_the_largest_excursion():
+    deviation = np.concatenate([np.full(10, -1e-3), damped(np.linspace(0, 1e-6, 500), -4e-3, 0.3, 2 * math.pi * 10e6)])
+    first, overshoot, rings = loop.ringing(deviation)
+    assert first == pytest.approx(4e-3, rel=0.02)
+    assert rings == 2
