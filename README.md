@@ -99,7 +99,7 @@ The rectifier stage and the shunt device are drawn in Magic from the kit's devic
 
 ## Getting started
 
-The project needs the sign-off tool `signoff`, ngspice 45, Magic, the sky130A kit under `$PDK_ROOT`, Python 3 with NumPy, SciPy, Matplotlib and pytest (from `requirements.txt`). On a machine of the project's kind every tool but pytest is already installed. The sign-off verdict of `signoff run` is its last line, and only SIGNOFF PASS is signed off.
+The project needs the sign-off tool `signoff`, ngspice 45, Magic, netgen, the sky130A kit under `$PDK_ROOT`, and Python 3 with its `venv` module (Debian's python3-venv). `make setup` makes a virtual environment in `build/venv` and installs NumPy, SciPy, Matplotlib and pytest there from `requirements.txt`, because a distribution's own Python refuses to install packages, and every testbench command runs that environment's Python. Setup stops with a message when the kit is not under `$PDK_ROOT`. The sign-off verdict of `signoff run` is its last line, and only SIGNOFF PASS is signed off.
 
 Two commands set up and run everything on a fresh machine. The first draws the layouts and runs the main job, the rf testbench at typical, -10 dBm and 33 kohm. The second runs the tests.
 
@@ -117,7 +117,7 @@ make test
 | `cells/` | one hand-written SPICE subcircuit for each leaf block |
 | `layout/` | the Magic scripts of the drawn blocks and the picture script |
 | `top/` | the parent netlists `rectifier`, `limiter` and `hilwatt`, which the testbenches include |
-| `benches/` | ngspice testbenches, the Python command testbenches `rf.py`, `wake.py`, `dropout.py` and `model.py` with their shared `harvest.py`, and the match (`match.spice`, written by `tune_match.py`) |
+| `benches/` | ngspice testbenches, the Python command testbenches `rf.py`, `wake.py`, `loop.py`, `limreg.py`, `dropout.py` and `model.py` with their shared `harvest.py`, and the match (`match.spice`, written by `tune_match.py`) |
 | `signoff/` | the sign-off configuration, the locked limits and the list of open items |
 | `tests/` | pytest tests of the testbenches' own measurements, and the planted faults in `tests/faults/` |
 | `model/` | the Python harvester model |
@@ -128,15 +128,16 @@ make test
 | Testbench | What it runs | Figures |
 | --- | --- | --- |
 | `rf` | the macro behind the antenna and match. Each trial holds VOUT at a precharge through a bench source and reads the source's mean current over the last 100 of 300 RF cycles, which is the current a free store would take there. A trial continues from its own window means until its last two 100-cycle windows agree within 1 % of the load current, or prints nothing. The first trial starts V1 and V2 at thirds, and later ones start from the nearest settled trial, scaled. The search brackets the balance against the current that load, limiter, monitor and bias draw with RF off (from operating points), stops below 1 % of the load current within six trials, and prints nothing otherwise, saying so where the store loses current even at 0.05 V. PCE counts the held store's current as its energy change. `--carrier` sets the RF frequency, and `--impedance` also prints the chip's input impedance and the match's resonance. | `pce_pct`, `vout_v`, `pg_high`, `vpair_max_v` |
-| `wake` | the macro at 0 dBm and 20 uA: 10 us from an empty store, RF returning onto a store resting at 1.2 V, and RF returning after the load has let the store sag to 0.1, 0.5 and 0.9 V | `awake`, `vpair_max_v` |
+| `wake` | the macro at 0 dBm and 20 uA: 10 us from an empty store, RF returning onto a store resting at 1.2 V for 3.2 us, and RF returning after the load has let the store sag to 0.1, 0.5 and 0.9 V. A run is awake when every cycle mean of VOUT over its last 2 us lies within 1.14 to 1.26 V and PG is high throughout them. The excursion is the farthest that any node of the limiter goes above VOUT or below VSS, over the sags and the returns. | `awake`, `vpair_max_v`, `limiter_excursion_v` |
 | `leak` | chain, shunt and clamp from a 1.2 V store with RF off, every stage started resolved, after a 50 us settling transient | `ileak_na` |
 | `iq` | limiter, monitor and bias at VOUT = 1.0 V, from a transient | `iq_ua` |
 | `pg` | bias, divider and monitor on a slow VOUT ramp up and down, PG loading a kit inverter | `vrise_v`, `hyst_mv` |
-| `loop` | limiter loop gain by double injection at the shunt gate, at 1 uA, 60 uA and full load | `pm_deg` |
+| `loop` | the rectifier's output at each loop point (-14 dBm with 3 uA, -6 and 0 dBm with 20 uA) from two held-store trials at 1.15 and 1.22 V, the limiter, bias and monitor on that Norton equivalent with the loop broken at the shunt gate for double injection, and at -6 and 0 dBm a 20 to 25 uA load step and back with 1 ns edges on the macro with RF, started from a store held at the loop's balance. The steps are read from VOUT's cycle means against the level before them. | `pm_deg`, `step_overshoot_pct`, `step_rings` |
 | `start` | the bias on 1 us and 1 ms ramps from zero and after sags to 0.1 to 0.9 V, and on 20 and 100 us ramps from zero with 5 mV of 2 MHz ripple | `ibias_ratio`, `ok_edges` |
-| `limiter_dc`, `limreg` | the limiter's knee and full-load balance, and its settled VOUT at full load | `ishunt_120_na`, `vout_full_v`, `vout_v` |
+| `limiter_dc` | the limiter's DC sweep from 1.15 to 1.27 V: its knee and its full-load point | `ishunt_120_na`, `vout_full_v` |
+| `limreg` | the macro at 0 dBm with 20 uA: the rectifier's current from a store held at 1.225 V meets the limiter's own current from operating points on a 2.5 mV grid, and the boost current is read at that balance | `vout_v`, `boost_on_ua` |
 | `dropout` | the macro with RF removed from a resting 1.23 V store, 20 uA discharging it to 0.6 V | `vout_pg_fall_v` (printed only when PG falls exactly once) |
-| `limstep` | the limiter and bias on a 200 kohm stand-in for the rectifier at -14 dBm with 2 uA of excess, rising through the balance | `peak_v`, `above_us` (no row) |
+| `limstep` | the macro at -14 dBm with 3 uA, the store rising from 1.15 V through the balance for 30 us, run by `make review-e7` | as `wake_record` (no row) |
 | `wake_record` | the macro from an empty store for 100 us, run by `make weak-wake` at -14 dBm and 3 uA: the overshoot, the settling into the band and the rising edges of OK and PG | `peak_v`, `above_band_us`, `settle_us`, `ok_edges`, `pg_edges`, `pg_rise_us` (no row) |
 | `model` | block simulations of the stage, its wells and the limiter, monitor and bias at the corner, the model at -14 and -10 dBm into 33 kohm, and the rf testbench at the same two points | `pce_err_pp`, with the model's and the transistors' PCE and VOUT |
 | `stage_leak` (stage configuration) | one extracted stage at 0.4 V, RF pins at ground, resolved start, 85 C | `ileak_na` |
