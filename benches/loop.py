@@ -2,7 +2,6 @@
 
 import argparse
 import concurrent.futures
-import math
 import os
 import re
 import sys
@@ -30,8 +29,9 @@ DRIFT_VOLTS = 0.5e-3
 LOBE_SHARE = 0.1
 
 
-def loop_deck(header, source_amps, rectifier_ohms, iload):
-    """The limiter, bias and monitor on the rectifier's Norton equivalent, the loop broken at the shunt gate."""
+def loop_deck(header, source_amps, rectifier_ohms, iload, load="{iload}"):
+    """The limiter, bias and monitor on the rectifier's Norton equivalent, the loop broken at the shunt gate
+    for small signals and closed at DC, with the load's value or wave."""
     return "\n".join([
         "* limiter loop gain by double injection",
         header,
@@ -41,7 +41,7 @@ def loop_deck(header, source_amps, rectifier_ohms, iload):
         f"ISRC 0 VOUT {source_amps:.9g}",
         f"RRECT VOUT 0 {rectifier_ohms:.9g}",
         "CSTORE VOUT 0 100p",
-        "ILOAD VOUT 0 {iload}",
+        f"ILOAD VOUT 0 {load}",
         "XBIAS VOUT IBL IBP OK 0 bias",
         "XPGDIV VOUT TAPR TAPF 0 pg_div",
         "XPGMON VOUT TAPR TAPF REF IBP PG 0 pg_monitor",
@@ -55,12 +55,12 @@ def loop_deck(header, source_amps, rectifier_ohms, iload):
         "CWIRE_G G 0 10f",
         "VI G GS dc 0 ac 1",
         "II 0 GS dc 0 ac 0",
-        ".nodeset v(vout)=1.23 v(tap)=0.6 v(ok)=1.23",
+        ".nodeset v(vout)=1.23 v(tap)=0.6 v(ok)=1.23 v(pg)=1.23",
     ])
 
 
 LOOP_ANALYSIS = """op
-print i(vsh) v(vout) v(ok) v(tap)
+print i(vsh) v(vout) v(ok) v(tap) v(pg)
 ac dec 20 10 100meg
 let tv = -v(g)/v(gs)
 set injected = $curplot
@@ -98,27 +98,6 @@ def norton(trials):
     if not conductance > 0:
         raise harvest.BenchError(f"the rectifier gives more current at {v2:.3f} V than at {v1:.3f} V")
     return i1 + conductance * v1, 1 / conductance
-
-
-def damping_of_margin(margin_deg):
-    """Damping of the second-order closed loop whose open loop has this phase margin."""
-    if not 0 < margin_deg < 90:
-        raise harvest.BenchError(f"a phase margin of {margin_deg} deg has no second-order damping")
-
-    def margin(zeta):
-        return math.degrees(math.atan(2 * zeta / math.sqrt(math.sqrt(1 + 4 * zeta ** 4) - 2 * zeta ** 2)))
-
-    low, high = 1e-6, 10.0
-    for _ in range(100):
-        middle = (low + high) / 2
-        low, high = (middle, high) if margin(middle) < margin_deg else (low, middle)
-    return (low + high) / 2
-
-
-def overshoot_of_margin(margin_deg):
-    """Step overshoot in percent of a second-order loop with this phase margin."""
-    zeta = damping_of_margin(margin_deg)
-    return 100 * math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2)) if zeta < 1 else 0.0
 
 
 def ringing(deviation, share=LOBE_SHARE):
@@ -197,14 +176,14 @@ def main():
 
         # Loop gain on that output
         _, log = harvest.run_spice(loop_deck(header, source, ohms, iload), folder, f"{tag}loop", LOOP_ANALYSIS, write=False)
-        shunt, vout, ok, tap = (printed(log, name) for name in ("i(vsh)", "v(vout)", "v(ok)", "v(tap)"))
+        shunt, vout, ok, tap, pg = (printed(log, name) for name in ("i(vsh)", "v(vout)", "v(ok)", "v(tap)", "v(pg)"))
         crossover, margin = printed(log, "crossover"), 180 + printed(log, "phase")
         summary = (f"point {label} ({prf_dbm:g} dBm, {iload * 1e6:g} uA load): rectifier {source * 1e6:.3f} uA "
                    f"behind {ohms / 1e3:.2f} kohm, shunt {shunt * 1e6:.4g} uA at VOUT {vout:.5f} V, "
                    f"loop gain {printed(log, 'gain_low'):.1f} at 10 Hz, crossover {crossover:.4g} Hz, margin {margin:.2f} deg")
         print(summary, file=sys.stderr, flush=True)
-        if ok < 0.9 * vout or abs(tap - vout * DIVIDER) > 5e-3:
-            raise harvest.BenchError(f"point {label}: bias flag low ({ok:.3f} V) or divider off ({tap:.4f} V)")
+        if ok < 0.9 * vout or pg < 0.9 * vout or abs(tap - vout * DIVIDER) > 5e-3:
+            raise harvest.BenchError(f"point {label}: bias flag ({ok:.3f} V) or PG ({pg:.3f} V) low, or divider off ({tap:.4f} V)")
         if label not in STEPPED:
             return margin, []
 
@@ -222,11 +201,16 @@ def main():
         netlist += f"\n.nodeset v(xdut.ok)={vout:.6f}"
         waves = harvest.run_spice(netlist, folder, f"{tag}step", analysis, fixes)[0]
         steps = step_figures(waves["time"], waves["v(vout)"], SETTLE_SPAN)
-        expected = overshoot_of_margin(margin)
-        for name, (first, overshoot, rings) in zip(("up", "down"), steps):
-            print(f"point {label}: load step {name}, first excursion {first * 1e3:+.3f} mV, overshoot {overshoot:.1f} % "
-                  f"({expected:.1f} % for a second-order loop with this margin), {rings} rings", file=sys.stderr, flush=True)
-        return margin, [(overshoot, rings, expected) for _, overshoot, rings in steps]
+
+        # The same step on the Norton equivalent whose loop gain gave the margin
+        deck = loop_deck(header, source, ohms, iload, load=step_wave(iload, SETTLE_SPAN))
+        analysis = f"tran 1n {stop:.9g} 0 1n"
+        norton_waves = harvest.run_spice(deck + "\n.save v(vout)", folder, f"{tag}norton_step", analysis)[0]
+        modelled = step_figures(norton_waves["time"], norton_waves["v(vout)"], SETTLE_SPAN)
+        for name, (first, overshoot, rings), (_, model_overshoot, model_rings) in zip(("up", "down"), steps, modelled):
+            print(f"point {label}: load step {name}, first excursion {first * 1e3:+.3f} mV, overshoot {overshoot:.1f} %, "
+                  f"{rings} rings (on the Norton equivalent {model_overshoot:.1f} %, {model_rings} rings)", file=sys.stderr, flush=True)
+        return margin, [(overshoot, rings, model[1]) for (_, overshoot, rings), model in zip(steps, modelled)]
 
     with concurrent.futures.ThreadPoolExecutor(max(1, options.pool)) as pool:
         results = list(pool.map(point, range(len(POINTS))))
@@ -235,6 +219,7 @@ def main():
     print(f"pm_deg = {min(margin for margin, _ in results):.3f}")
     print(f"step_overshoot_pct = {max(overshoot for overshoot, _, _ in steps):.2f}")
     print(f"step_rings = {max(rings for _, rings, _ in steps)}")
+    print(f"step_gap_pp = {max(abs(overshoot - modelled) for overshoot, _, modelled in steps):.2f}")
     return 0
 
 

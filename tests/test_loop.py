@@ -38,16 +38,6 @@ def test_norton_refuses_garbled_trials(trials, message):
         loop.norton(trials)
 
 
-def test_overshoot_of_known_margins():
-    print("margin to overshoot: 45, 60 and 76 deg")
-    assert loop.damping_of_margin(65.2) == pytest.approx(0.7, abs=0.01)
-    assert loop.overshoot_of_margin(45) == pytest.approx(23.3, abs=1.0)
-    assert loop.overshoot_of_margin(60) == pytest.approx(8.8, abs=1.0)
-    assert loop.overshoot_of_margin(76) == pytest.approx(0.0, abs=0.2)
-    with pytest.raises(harvest.BenchError):
-        loop.overshoot_of_margin(-5)
-
-
 def test_ringing_of_a_damped_step():
     print("ringing: zeta 0.3 and 0.6, one excursion of -2 mV")
     time = np.linspace(0, 1e-6, 2001)
