@@ -88,13 +88,17 @@ def main():
         print(f"the held store at {HELD_VOLTS} V has not settled, so no figure is printed", file=sys.stderr)
         return 0
 
-    # Balance against the limiter's current on the grid
-    drawn = [-amps for amps in operating_points(header, fixes, folder, "grid", list(GRID), ["i(vhold)"])["i(vhold)"]]
-    level = balance(GRID, drawn, trial["supplied"])
-    if level is None:
-        print(f"the rectifier's {trial['supplied'] * 1e6:.2f} uA meets the limiter outside {GRID[0]:.4f} to "
-              f"{GRID[-1]:.4f} V, so no figure is printed", file=sys.stderr)
-        return 0
+    # Balance against the limiter's current on the grid, then on a grid ten times finer about it
+    grid = GRID
+    for round_name in ("grid", "fine"):
+        drawn = [-amps for amps in operating_points(header, fixes, folder, round_name, list(grid), ["i(vhold)"])["i(vhold)"]]
+        level = balance(grid, drawn, trial["supplied"])
+        if level is None:
+            print(f"the rectifier's {trial['supplied'] * 1e6:.2f} uA meets the limiter outside {grid[0]:.5f} to "
+                  f"{grid[-1]:.5f} V, so no figure is printed", file=sys.stderr)
+            return 0
+        step = (grid[1] - grid[0]) / 10
+        grid = level + step * np.arange(-5, 6)
 
     # Boost current and flags at the balance
     found = operating_points(header, fixes, folder, "balance", [level], ["i(vhold)", current, "v(pg)", "v(xdut.ok)"])

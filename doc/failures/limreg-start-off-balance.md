@@ -10,4 +10,4 @@ The limiter's full-load testbench now runs the macro behind the antenna at 0 dBm
 
 Each start throws the store far from the balance, and the divider's tap then returns to its resistive ratio with a time constant near 3 us (2.5 Mohm against about 1.3 pF), so no run of a few hundred cycles settles.
 
-The testbench now finds the balance as the rf testbench does, from the current of a held store: one trial at 1.225 V gives the rectifier's current, the limiter's own current comes from operating points on a 2.5 mV grid above it, and the balance is where the two meet. The boost current is read from the operating point at the balance. A run takes about 40 s at tt.
+The testbench now finds the balance as the rf testbench does, from the current of a held store: one trial at 1.225 V gives the rectifier's current, the limiter's own current comes from operating points on a 2.5 mV grid above it and then on a 0.25 mV grid about the crossing, and the balance is where the two meet. The boost current is read from the operating point at the balance. A run takes about 35 s of one core at ss_cold.
