@@ -20,16 +20,20 @@ ILOAD VOUT 0 {iload}
 XBIAS VOUT IBL IBP OK 0 bias
 XLOADP IBP IBP VOUT VOUT sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* limiter under test
+* limiter under test, with an ammeter in its bias line
 .include ../top/limiter.spice
-XLIM VOUT REF IBL OK 0 limiter
+VIB IBL IBLIM 0
+XLIM VOUT REF IBLIM OK 0 limiter
+
+* thermal voltage at the run's temperature
+BUT UT 0 V={8.617e-5*(temper+273.15)}
 
 * start below the balance with the bias running
 .ic v(vout)=1.15
 .nodeset v(xlim.tap)=0.561 v(ok)=1.15
 
 .control
-save v(vout) v(xlim.g) v(ok) v(xlim.xota.zb)
+save v(vout) v(xlim.g) v(ok) v(xlim.xota.zb) v(xlim.xota.src) i(vib) v(ut)
 
 * rise through the balance and settle
 tran 20n 150u
@@ -51,5 +55,18 @@ else
   let above_us = 0
 end
 print peak_v end_v above_us
+
+* estimate the boost current left on after settling
+* XMBS is a 100:1 copy of the bias diode near weak inversion, so a drop across it well under
+* UT passes about drop/UT of its full current. The switch's own leakage counts as left on.
+let drop = v(vout) - v(xlim.xota.src)
+meas tran srcdrop avg drop from=100u to=150u
+let ibline = -i(vib)
+meas tran ibias avg ibline from=100u to=150u
+meas tran utend find v(ut) at=150u
+meas tran enable_min min v(xlim.xota.zb) from=100u to=150u
+let boost_left_na = 100 * ibias * (1 - exp(-srcdrop/utend)) * 1e9
+echo "boost enable at least $&enable_min V, source drop $&srcdrop V, bias $&ibias A"
+print boost_left_na
 .endc
 .end

@@ -42,31 +42,41 @@ XMPR XR XR VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=2 ad=4.64 as=4.64 pd=32.58
 XMPA TAIL XR VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * sense the store well above the balance
-* A small pair of its own compares TAP with the reference. XMS4 is 10 % wider than XMS3, so Z
-* rises only 6 to 8 mV above the balance at TAP (12 to 17 mV at VOUT) and stays low at the knee
-* and at every regulated point, where the pair's currents are equal.
-XMSB TS IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMS1 DS INP TS VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMS2 Z INN TS VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* A pair of its own compares TAP with the reference. XMS4 is 15 % wider than XMS3, so Z turns
+* off once TAP falls to about 5 mV above the balance at ss_cold (7 mV at tt), more than three
+* sigma of the pair's offset. While the boost is off, XMS5 adds about 10 % more through XMSH,
+* so Z turns on 2.5 to 3 mV higher and snaps once it starts. The pair is 192 um2 a side,
+* because the lvt PMOS mismatch sets the offset (1.35 mV sigma at 128 um2, 1.15 mV at 192).
+XMSB TS IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMS1A DS INP TS VDD sky130_fd_pr__pfet_01v8_lvt W=12 L=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMS1B DS INP TS VDD sky130_fd_pr__pfet_01v8_lvt W=12 L=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMS1C DS INP TS VDD sky130_fd_pr__pfet_01v8_lvt W=12 L=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMS1D DS INP TS VDD sky130_fd_pr__pfet_01v8_lvt W=12 L=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMS2A Z INN TS VDD sky130_fd_pr__pfet_01v8_lvt W=12 L=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMS2B Z INN TS VDD sky130_fd_pr__pfet_01v8_lvt W=12 L=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMS2C Z INN TS VDD sky130_fd_pr__pfet_01v8_lvt W=12 L=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMS2D Z INN TS VDD sky130_fd_pr__pfet_01v8_lvt W=12 L=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMS3 DS DS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMS4 Z DS VSS VSS sky130_fd_pr__nfet_01v8 W=4.4 L=8 ad=1.28 as=1.28 pd=9.38 ps=9.38
+XMS4 Z DS VSS VSS sky130_fd_pr__nfet_01v8 W=4.6 L=8 ad=1.33 as=1.33 pd=9.78 ps=9.78
+XMS5 ZH DS VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMSH Z ZB ZH VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMZP ZB Z VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMZN ZB Z VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMZN ZB Z VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * set the level the boost stops at
-* XMRS is one finger of the shunt. RT sits one XMRA gate drive above the gate level at which
-* the shunt carries about 24 times the XMRB current, 1 to 1.5 uA at VOUT 1.25 V.
-XMRB RT IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMRA RT RT RS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* XMRS is one finger of the shunt. XMRA and the follower XMNB are lvt, so RT keeps 0.1 V of
+* headroom under VDD at ss_cold, where regular devices had left XMRB out of saturation.
+XMRB RT IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRA RT RT RS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMRS RS RS VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 ad=0.73 as=0.73 pd=5.29 ps=5.29
 
 * boost the gate while Z is high
-* About 20 times IB charges the Miller capacitor through the follower XMNB, a copy of XMRA, so
-* the gate leaves VSS at 0.2 to 0.7 V/us and slows as it nears the shunt's threshold. The boost
-* only lifts the gate, so the OTA alone sets the gate at any balance and the loop's margin.
-XMBS SRC IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMPS SW ZB SRC VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNB SW RT OUT VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* About 100 times IB charges the Miller capacitor through XMNB, three times XMRA, so the gate
+* leaves VSS at 0.8 V/us and stops near the level at which the shunt carries a few uA. The
+* boost only lifts the gate, so the OTA alone sets the gate at any balance and the loop's margin.
+XMBS SRC IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=100 L=1 ad=29 as=29 pd=200.58 ps=200.58
+XMPS SW ZB SRC VDD sky130_fd_pr__pfet_01v8 W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMNB SW RT OUT VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * estimated wire loads
 CWIRE_TAIL TAIL VSS 10f
@@ -78,6 +88,7 @@ CWIRE_Z Z VSS 2f
 CWIRE_ZB ZB VSS 2f
 CWIRE_SRC SRC VSS 2f
 CWIRE_SW SW VSS 2f
+CWIRE_ZH ZH VSS 2f
 CWIRE_RT RT VSS 2f
 CWIRE_RS RS VSS 2f
 .ends lim_ota
