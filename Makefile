@@ -24,7 +24,7 @@ match: build/layout/rect_stage.mag
 
 # Drawn blocks, written by their Magic scripts under build/layout
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN = rect_stage shunt
+DRAWN = rect_stage shunt lim_ota
 
 layout: $(DRAWN:%=build/layout/%.mag)
 

@@ -78,17 +78,4 @@ XMBS SRC IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=100 L=1 ad=29 as=29 pd=200.58 
 XMPS SW ZB SRC VDD sky130_fd_pr__pfet_01v8 W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMNB SW RT OUT VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* estimated wire loads
-CWIRE_TAIL TAIL VSS 10f
-CWIRE_D1 D1 VSS 5f
-CWIRE_XR XR VSS 2f
-CWIRE_TS TS VSS 2f
-CWIRE_DS DS VSS 2f
-CWIRE_Z Z VSS 2f
-CWIRE_ZB ZB VSS 2f
-CWIRE_SRC SRC VSS 2f
-CWIRE_SW SW VSS 2f
-CWIRE_ZH ZH VSS 2f
-CWIRE_RT RT VSS 2f
-CWIRE_RS RS VSS 2f
 .ends lim_ota
