@@ -185,7 +185,14 @@ foreach {unit side} {a 1 b 2 c 2 d 1} {
     }
 }
 lappend sense [list xds2 $lvt 12 4 1 {VDD} VDD]
-row xp [expr {$xp + 1.0}] 1.4 $sense
+set sense_start [expr {$xp + 1.0}]
+row xp $sense_start 1.4 $sense
+
+# the comparator's inverter and the boost switch, regular PMOS, next to the comparator
+lappend regular [list xmzp pfet_01v8 0.42 1 1 {VDD ZB} Z]
+lappend regular [list xmps pfet_01v8 6 0.5 1 {SRC SW} ZB]
+row xp [expr {$xp + 1.5}] 1.4 $regular
+set boost_start [expr {$xp + 1.5}]
 
 set rest {}
 lappend rest [list xmb $lvt 4 4 1 {VDD IB} IB]
@@ -195,10 +202,7 @@ lappend rest [list xmrb $lvt 4 4 1 {VDD RT} IB]
 lappend rest [list xmbs $lvt 10 1 10 {VDD SRC} IB]
 lappend rest [list xmpr $lvt 16 2 1 {VDD XR} XR]
 lappend rest [list xmpa $lvt 16 2 1 {VDD TAIL} XR]
-row xp [expr {$xp + 1.0}] 1.4 $rest
-lappend regular [list xmps pfet_01v8 6 0.5 1 {SRC SW} ZB]
-lappend regular [list xmzp pfet_01v8 0.42 1 1 {VDD ZB} Z]
-row xp [expr {$xp + 1.5}] 1.4 $regular
+row xp $boost_start 1.4 $rest
 set p_end $xp
 
 puts "lim_ota: placing the NMOS row"
@@ -212,16 +216,22 @@ foreach {unit side} {a 3 b 4 c 4 d 3} {
         lappend mirror [list xm4$unit $nfet 4 4 1 {VSS OUT} D1]
     }
 }
-lappend mirror [list xms3 $nfet 4 8 1 {VSS DS} DS]
-lappend mirror [list xms4 $nfet 4.6 8 1 {VSS Z} DS]
-lappend mirror [list xms5 $nfet 0.42 16 1 {VSS ZH} DS]
-lappend mirror [list xmsh $nfet 0.42 0.5 1 {ZH Z} ZB]
-lappend mirror [list xmzn $nlvt 1 0.5 1 {VSS ZB} Z]
-lappend mirror [list xmr $nlvt 2 0.5 1 {VSS XR} OUT]
-lappend mirror [list xmrs $nfet 5 0.5 1 {VSS RS} RS]
-lappend mirror [list xmra $nlvt 2 0.5 1 {RS RT} RT]
-lappend mirror [list xmnb $nlvt 6 0.5 1 {OUT SW} RT]
-row xn 0.0 1.6 $mirror
+row xn [expr {$pair_end / 2.0 - 13.0}] 1.6 $mirror
+
+# the comparator's mirror and inverter under its pair, the stop level under the boost
+set compare {}
+lappend compare [list xms3 $nfet 4 8 1 {VSS DS} DS]
+lappend compare [list xms4 $nfet 4.6 8 1 {VSS Z} DS]
+lappend compare [list xms5 $nfet 0.42 16 1 {VSS ZH} DS]
+lappend compare [list xmsh $nfet 0.42 0.5 1 {ZH Z} ZB]
+lappend compare [list xmzn $nlvt 1 0.5 1 {VSS ZB} Z]
+row xn $sense_start 1.6 $compare
+set stop {}
+lappend stop [list xmr $nlvt 2 0.5 1 {VSS XR} OUT]
+lappend stop [list xmrs $nfet 5 0.5 1 {VSS RS} RS]
+lappend stop [list xmra $nlvt 2 0.5 1 {RS RT} RT]
+lappend stop [list xmnb $nlvt 6 0.5 1 {OUT SW} RT]
+row xn [expr {max($xn + 1.5, $boost_start)}] 1.6 $stop
 set n_end $xn
 
 # Wells and taps

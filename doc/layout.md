@@ -1,6 +1,6 @@
 # Layout
 
-Two blocks are drawn: the rectifier stage and the shunt device. Each is a short Magic Tcl script in `layout/` that places the kit's device generators and paints the wires, wells and taps. `make layout` writes the cells to `build/layout/`, and `make pictures` extracts them and writes the pictures below. Each block has its own sign-off configuration (`signoff/rect_stage.toml`, `signoff/shunt.toml`), where DRC (the kit's KLayout deck and Magic's full rules), netgen LVS and the extraction are judged, with one row on the block alone. The macro's configuration simulates both from their extracted netlists. The other blocks are still simulated as schematics with estimated wire loads.
+Three blocks are drawn: the rectifier stage, the shunt device and the limiter OTA. Each is a short Magic Tcl script in `layout/` that places the kit's device generators and paints the wires, wells and taps. `make layout` writes the cells to `build/layout/`, and `make pictures` extracts them and writes the pictures below. Each block has its own sign-off configuration (`signoff/rect_stage.toml`, `signoff/shunt.toml`, `signoff/lim_ota.toml`), where DRC (the kit's KLayout deck and Magic's full rules), netgen LVS and the extraction are judged, with one row on the block alone. The macro's configuration simulates them from their extracted netlists. The other blocks are still simulated as schematics with estimated wire loads.
 
 ## Rectifier stage
 
@@ -31,11 +31,31 @@ The fringe between each coupling capacitor's plates adds 55.4 fF in parallel wit
 
 The shunt is one generator device of 24 fingers, each 5 um wide and 0.5 um long, with its gate contacted at both ends and a guard ring on VSS. The drain and source straps are 1.9 um of metal 2, which carries about 5.3 mA at the kit's 2.8 mA/um, seven times the 0.75 mA of full load. The cell is 21.8 by 7.0 um (152 um2). Its extracted wiring is 6.27 fF from D to G, 17.86 fF from D to VSS and 14.59 fF from G to VSS.
 
+## Limiter OTA
+
+![limiter OTA](pictures/lim_ota.png)
+
+Every PMOS device sits in one row in a common n-well, with an n-tap strip above and below it, and every NMOS device sits in one row below, with a p-tap strip under it. Between the rows runs a channel of metal 3 tracks, one for each net. PMOS terminals drop to their tracks on metal 2 and NMOS terminals rise to theirs on metal 4, so the two sets of jumpers can cross freely. Gates are joined on metal 1 across each device and leave beside it. From left to right, the PMOS row holds the input pair, the comparator pair, the comparator's inverter and the boost switch (regular PMOS), and then the bias copies, the boost source and the tail replica. Each NMOS group sits under the PMOS devices it serves, which keeps the comparator's nodes short.
+
+The matched devices are placed as follows.
+
+| Devices | Arrangement |
+| --- | --- |
+| Input pair XM1, XM2 (lvt PMOS, 320 um by 1.25 um a side) | eight units of four 20 um fingers, A B B A A B B A, a two-finger dummy at each end |
+| Comparator pair XMS1, XMS2 (lvt PMOS, 48 um by 4 um a side) | four units of two 12 um fingers, A B B A, a one-finger dummy at each end |
+| Mirror XM3, XM4 (NMOS, 8 um by 4 um) | four single fingers, A B B A |
+| Comparator mirror XMS3, XMS4, XMS5 | side by side, in the same orientation |
+
+The dummies have gate, source and drain on VDD, so LVS drops them. The n-tap under the PMOS row keeps every p-diffusion within 15 um of a tap (rule LU.3). The cell is 191.6 by 51.5 um (9880 um2 by signoff's count).
+
+The extracted wiring adds 105 fF to INP, 98 fF to INN, 78 fF to OUT, 154 fF to TAIL, 75 fF to D1, 24 fF to the comparator's output Z and 46 fF to its tail TS (`signoff extract signoff/lim_ota.toml lim_ota`). INP sees 19 fF to VDD and 13 fF to INN, and most of the rest is to the tracks that its jumpers cross. The schematic had assumed 10 fF on TAIL, 5 fF on D1 and 2 fF on each inner node of the boost. The extra capacitance on Z slows the comparator, so the weak catch at ss_cold is a few millivolts higher from the layout than from the schematic (see "Limiter boost comparator without hysteresis").
+
 ## Own rows
 
 | Configuration | Row | Limit | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- | --- |
 | `rect_stage` | Stage reverse current at 85 C, 0.4 V across it, resolved start | at most 100 nA | 11.06 nA | 1.65 nA | 70.46 nA |
 | `shunt` | Drain current with D at 1.23 V and the gate at 0.8117 V | at least 0.75 mA | 1.2334 mA | 0.75018 mA | 1.6364 mA |
+| `lim_ota` | DC gain from INP to OUT at OUT = 0.45 V | at least 40 | 110.8 | 59.6 | 209.8 |
 
-The stages are in series, so each carries the chain's whole reverse current, and the stage row holds it to the plan's chain budget. The shunt row's gate voltage is the gate drive at which the schematic's limiter sinks the full 0.75 mA at ss_cold, so that row shows that the drawn device matches the schematic, with little margin by construction. All figures in this table are from the extracted layouts (`signoff run signoff/rect_stage.toml` and `signoff run signoff/shunt.toml`).
+The stages are in series, so each carries the chain's whole reverse current, and the stage row holds it to the plan's chain budget. The shunt row's gate voltage is the gate drive at which the schematic's limiter sinks the full 0.75 mA at ss_cold, so that row shows that the drawn device matches the schematic, with little margin by construction. The OTA row is the architecture's knee budget, which needs a gain of at least 40 from TAP to the shunt gate near its threshold. Its testbench (`ota_gain`) feeds IB from a kit resistor of about 7.5 Mohm and sweeps INP through the reference. INP sits 1.41, 1.99 and 1.46 mV under the reference at that output (tt, ss_cold, ff_hot). All figures in this table are from the extracted layouts (`signoff run signoff/rect_stage.toml`, `signoff run signoff/shunt.toml` and `signoff run signoff/lim_ota.toml`).
