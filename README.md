@@ -55,7 +55,7 @@ Figures from `signoff run signoff/hilwatt.toml, commit ae44dfb, every figure as 
 
 Two findings of the design review's third review are mended only in part and stand on `signoff/pending`: in the wake testbench's sag to 0.1 V two limiter nodes are still pulled below VSS through their capacitors to VDD (E4), and on a weak wake at ss_cold the output still overshoots the band for a few microseconds (E7). No row is missed by either.
 
-The drawn blocks' own rows are in the document "Layout": the stage's reverse current at 85 C (70.46 nA at ff_hot, at most 100 nA) and the shunt's full-load current (0.75018 mA at ss_cold, at least 0.75 mA), both from `signoff run` on `signoff/rect_stage.toml` and `signoff/shunt.toml`, extracted.
+The drawn blocks' own rows are in the document "Layout": the stage's reverse current at 85 C (70.46 nA at ff_hot, at most 100 nA), the shunt's full-load current (0.75018 mA at ss_cold, at least 0.75 mA) and the limiter OTA's gain at the knee (59.6 at ss_cold, at least 40), from `signoff run` on `signoff/rect_stage.toml`, `signoff/shunt.toml` and `signoff/lim_ota.toml`, extracted.
 
 The weak rows hold down to these input powers with 3 uA, on the extracted stage and shunt (`make weak-margin`, that is `signoff sim signoff/hilwatt.toml rf --at prf_dbm=P --at rload=1e12 --at iload=3e-6 --corner C`, run before the third review's mends to the limiter, monitor and bias):
 
@@ -69,7 +69,7 @@ At ss_cold the weak rows have one decibel of margin. The match's resonance moves
 
 ## Sign-off
 
-The project is signed off by the sign-off tool `signoff`, which the project needs installed. `signoff run signoff/hilwatt.toml` runs every testbench of the macro at the corners tt, ss_cold and ff_hot, with fixed-seed mismatch runs where matching matters, and holds each figure to the specification's limits in `signoff/hilwatt.limits.toml`. `signoff/rect_stage.toml` and `signoff/shunt.toml` judge the two drawn blocks: DRC, netgen LVS and one row on the extracted netlist each. The verdict is the last line of each run, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, a row each with its reason and figure.
+The project is signed off by the sign-off tool `signoff`, which the project needs installed. `signoff run signoff/hilwatt.toml` runs every testbench of the macro at the corners tt, ss_cold and ff_hot, with fixed-seed mismatch runs where matching matters, and holds each figure to the specification's limits in `signoff/hilwatt.limits.toml`. `signoff/rect_stage.toml`, `signoff/shunt.toml` and `signoff/lim_ota.toml` judge the three drawn blocks: DRC, netgen LVS and one row on the extracted netlist each. The verdict is the last line of each run, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, a row each with its reason and figure.
 
 Each run also plants the configuration's faults in a copy of the project and checks that a row catches them: the power-good tap switches driven the wrong way round (caught by `pg_hyst`), a missing via on the stage's hold capacitor (caught by LVS in the stage configuration), and the bias resistor typed a decade short (caught by `iq`, 8.35 uA at tt), a slip that the model sees through the limiter, monitor and bias current of its block simulations. With that slip applied to a copy, the `model` testbench at tt (`signoff sim signoff/hilwatt.toml model --corner tt`) gave a model PCE at -10 dBm into 33 kohm of 29.50 % instead of 42.09 %, with the transistors at 30.34 % instead of 43.46 %.
 
@@ -91,7 +91,7 @@ The macro holds no synthesised logic. Its power-good and clamp gates are transis
 
 ## Layout
 
-The rectifier stage and the shunt device are drawn in Magic from the kit's device generators (`layout/rect_stage.tcl`, `layout/shunt.tcl`), and both pass DRC and netgen LVS in their own sign-off configurations. Every testbench that holds them simulates their extracted netlists, and the other blocks are still schematics with estimated wire loads. The stage's deep n-well and p-well junctions, which Magic does not extract, stay in the rectifier parent with the drawn areas. The document "Layout" gives the parasitics of every drawn net.
+The rectifier stage, the shunt device and the limiter OTA are drawn in Magic from the kit's device generators (`layout/rect_stage.tcl`, `layout/shunt.tcl`, `layout/lim_ota.tcl`), and each passes DRC and netgen LVS in its own sign-off configuration. Every testbench that holds them simulates their extracted netlists, and the other blocks are still schematics with estimated wire loads. The stage's deep n-well and p-well junctions, which Magic does not extract, stay in the rectifier parent with the drawn areas. The document "Layout" gives the parasitics of every drawn net.
 
 | Rectifier stage (71.5 by 51.1 um) | Shunt (21.8 by 7.0 um) |
 | --- | --- |
@@ -108,7 +108,7 @@ make rf
 make test
 ```
 
-`make signoff` runs the whole sign-off, and `.ci/run` does what CI does: it installs the packages, runs `make test`, draws the layouts with `make layout`, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. The whole `signoff run signoff/hilwatt.toml` that made the results table took 1768 s (29.5 minutes) on 8 cores, 1620 s of it in the testbenches and 145 s in the planted faults. Its longest path is the wake testbench, which starts once the rf runs leave room and shares the machine with the model testbench. Since that run, the model testbench runs fewer simulations at once to leave the wake more of the machine. The two drawn blocks' configurations take about 15 s. The checks of the design review are `make review-r1`, `make review-r6`, `make review-r8`, `make review-e2`, `make review-e3` and `make review-e7`, recorded in the Design review. `make crossings` runs the blocks' short testbenches at the crossings of the specification's ranges, recorded in "Crossings", `make weak-margin` runs the weak rows below their input power, `make resonance` reads the chip's input impedance and the match's resonance at every corner, `make weak-wake` records a wake from an empty store at -14 dBm with 3 uA (over an hour), `make bias-tempco` applies the bias resistor's temperature coefficient by hand (recorded in "Bias resistor temperature coefficient"), `make match` tunes the match again on the extracted stage, `make model-curves` runs the `model` testbench at every corner and writes the datasheet's model curves, loss budget and agreement table, and `make wake-plot` writes the datasheet's wake plots.
+`make signoff` runs the whole sign-off, and `.ci/run` does what CI does: it installs the packages, runs `make test`, draws the layouts with `make layout`, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. The whole `signoff run signoff/hilwatt.toml` that made the results table took 1768 s (29.5 minutes) on 8 cores, 1620 s of it in the testbenches and 145 s in the planted faults. Its longest path is the wake testbench, which starts once the rf runs leave room and shares the machine with the model testbench. Since that run, the model testbench runs fewer simulations at once to leave the wake more of the machine. The drawn blocks' configurations take 15 to 60 s each. The checks of the design review are `make review-r1`, `make review-r6`, `make review-r8`, `make review-e2`, `make review-e3` and `make review-e7`, recorded in the Design review. `make crossings` runs the blocks' short testbenches at the crossings of the specification's ranges, recorded in "Crossings", `make weak-margin` runs the weak rows below their input power, `make resonance` reads the chip's input impedance and the match's resonance at every corner, `make weak-wake` records a wake from an empty store at -14 dBm with 3 uA (over an hour), `make bias-tempco` applies the bias resistor's temperature coefficient by hand (recorded in "Bias resistor temperature coefficient"), `make match` tunes the match again on the extracted stage, `make model-curves` runs the `model` testbench at every corner and writes the datasheet's model curves, loss budget and agreement table, and `make wake-plot` writes the datasheet's wake plots.
 
 ## Layout of the repository
 

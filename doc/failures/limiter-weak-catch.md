@@ -23,3 +23,5 @@ The OTA now has a slew boost that acts only far from the balance. A small compar
 The lowest VOUT after the peak is 1.209 V (tt), 1.216 V (ss_cold) and 1.201 V (ff_hot). Over 30 mismatch samples at ss_cold (`limstep --corner ss_cold --samples 30`) the peak is 1.277 to 1.304 V and the time above 1.26 V 6.3 to 9.4 us. The boost costs 0.10 uA of quiescent current (`iq` 1.026 uA at tt). The knee stays at 1.67 nA (ff_hot, 2.50 nA at worst over 30 samples), full-load VOUT at 1.2353 V (ss_cold, and 1.2281 to 1.2408 V over 30 samples in `limreg`), and the worst phase margin is 50.1 deg (ff_hot). These come from `iq`, `limiter_dc`, `limreg` and `loop`.
 
 At ss_cold the comparator fires about 1 us late, at 12 mV above the balance, and the follower stops the gate below the 0.53 V the shunt needs there, so the first overshoot is smaller but not removed at that corner. In one of the 30 samples at ss_cold the comparator's offset leaves its output partly high at the settled point. The follower is then off, because the gate sits above the boost's stop level, but with less than about 1 uA of excess such a sample would hold the store a few millivolts lower in a slow cycle.
+
+The comparator and the boost were reworked later, with hysteresis and a larger pair (note "Limiter boost comparator without hysteresis").
