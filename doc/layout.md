@@ -46,7 +46,7 @@ The matched devices are placed as follows.
 | Mirror XM3, XM4 (NMOS, 8 um by 4 um) | four single fingers, A B B A |
 | Comparator mirror XMS3, XMS4, XMS5 | side by side, in the same orientation |
 
-The dummies have gate, source and drain on VDD, so LVS drops them. The n-tap under the PMOS row keeps every p-diffusion within 15 um of a tap (rule LU.3). The cell is 191.6 by 51.5 um (9880 um2 by signoff's count).
+The dummies have gate, source and drain on VDD, so LVS drops them. The n-tap under the PMOS row keeps every p-diffusion within 15 um of a tap (rule LU.3). The cell is 192.1 by 51.5 um (9906 um2 by signoff's count).
 
 The extracted wiring adds 105 fF to INP, 98 fF to INN, 78 fF to OUT, 154 fF to TAIL, 75 fF to D1, 24 fF to the comparator's output Z and 46 fF to its tail TS (`signoff extract signoff/lim_ota.toml lim_ota`). INP sees 19 fF to VDD and 13 fF to INN, and most of the rest is to the tracks that its jumpers cross. The schematic had assumed 10 fF on TAIL, 5 fF on D1 and 2 fF on each inner node of the boost. The extra capacitance on Z slows the comparator, so the weak catch at ss_cold is a few millivolts higher from the layout than from the schematic (see "Limiter boost comparator without hysteresis").
 
