@@ -35,6 +35,10 @@ Each row is `signoff sim signoff/hilwatt.toml limstep --corner tt,ss_cold,ff_hot
 
 Attempts 1 and 3 show the cost of a wider hysteresis band on its own, because the comparator fires later. The first catch at ss_cold became fast enough only once the comparator and the boost were both faster. With the fifth version, over 30 mismatch samples at ss_cold (`limstep --corner ss_cold --samples 30`), the peak is 1.2487 to 1.2657 V, the time above 1.26 V is 0 to 3.83 us, and the lowest VOUT is 1.1829 V. The recorded wake from an empty store at -14 dBm is in the next section.
 
+## Weak wake from an empty store
+
+The wake from an empty store at -14 dBm with 3 uA, with the fifth version of the OTA from its schematic, was run with `signoff sim signoff/hilwatt.toml wake_record --corner ss_cold --at prf_dbm=-14 --at rload=1e12 --at iload=3e-6 --samples 0` (extracted stage and shunt, 100 us). VOUT peaks at 1.3259 V and stays 4.77 us above the band, against 1.3202 V and 5.55 us before. It is in the band from 32.58 us and ends at 1.228 V. OK and PG each rise once, PG at 25.08 us. The overshoot is therefore not removed in the real case, although `limstep` keeps the same corner within 1.26 V. In the wake, VOUT passes 1.23 V at 26.5 us, 3.2 us after OK rises, and 1.26 V 1.3 us later, about as fast as in `limstep`, but it peaks only 4.9 us after the balance, against 3 us in `limstep`. The run saved VOUT, PG and OK alone, so whether the bias current is still low so soon after OK, or the rectifier's excess current exceeds the boost's stop level, cannot be read from it.
+
 ## Boost left on after settling
 
 `limstep` and `limreg` now print `boost_left_na`, the current that the boost still passes after settling. It is read from the drop across XMBS, which passes about drop/UT of its full current of 100 times IB, so any leakage through the switch counts. Over 30 samples it is at most 0.008 nA (`limstep`, ss_cold) and 0.013 nA (`limreg`, ss_cold), and at most 0.0001 nA at ff_hot (`limreg`). Those values are at the simulator's resolution, so the boost is off at every settled point. In one `limreg` sample at ss_cold, with the store at 1.2287 V, the comparator itself stays on (enable at 18 uV) because that sample's off point lies under its 2.4 mV at TAP. Its follower is off anyway, because the full-load gate at 0.81 V sits far above the stop level.
