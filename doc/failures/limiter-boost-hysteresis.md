@@ -37,7 +37,7 @@ Attempts 1 and 3 show the cost of a wider hysteresis band on its own, because th
 
 ## Weak wake from an empty store
 
-The wake from an empty store at -14 dBm with 3 uA, with the fifth version of the OTA from its schematic, was run with `signoff sim signoff/hilwatt.toml wake_record --corner ss_cold --at prf_dbm=-14 --at rload=1e12 --at iload=3e-6 --samples 0` (extracted stage and shunt, 100 us). VOUT peaks at 1.3259 V and stays 4.77 us above the band, against 1.3202 V and 5.55 us before. It is in the band from 32.58 us and ends at 1.228 V. OK and PG each rise once, PG at 25.08 us. The overshoot is therefore not removed in the real case, although `limstep` keeps the same corner within 1.26 V. In the wake, VOUT passes 1.23 V at 26.5 us, 3.2 us after OK rises, and 1.26 V 1.3 us later, about as fast as in `limstep`, but it peaks only 4.9 us after the balance, against 3 us in `limstep`. The run saved VOUT, PG and OK alone, so whether the bias current is still low so soon after OK, or the rectifier's excess current exceeds the boost's stop level, cannot be read from it.
+The wake from an empty store at -14 dBm with 3 uA, with the fifth version of the OTA from its schematic, was run with `signoff sim signoff/hilwatt.toml wake_record --corner ss_cold --at prf_dbm=-14 --at rload=1e12 --at iload=3e-6 --samples 0` (extracted stage and shunt, 100 us). VOUT peaks at 1.3259 V and stays 4.77 us above the band, against 1.3202 V and 5.55 us before. It is in the band from 32.58 us and ends at 1.228 V. OK and PG each rise once, PG at 25.08 us. The overshoot is therefore not removed in the real case, although `limstep` on the schematic OTA stays within 1.26 V at that corner without mismatch. In the wake, VOUT passes 1.23 V at 26.5 us, 3.2 us after OK rises, and 1.26 V 1.3 us later, about as fast as in `limstep`, but it peaks only 4.9 us after the balance, against 3 us in `limstep`. The run saved VOUT, PG and OK alone, so whether the bias current is still low so soon after OK, or the rectifier's excess current exceeds the boost's stop level, cannot be read from it.
 
 ## Boost left on after settling
 
