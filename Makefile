@@ -113,15 +113,16 @@ weak-wake: setup layout
 # Every run is made before the target fails on a missed row.
 TEMPCO = build/tempco
 TEMPCO_SHORT = pg loop start
+ALL_WAKES = --cases=empty,rest,sag0.1,sag0.5,sag0.9
 
 bias-tempco: setup layout
 	status=0; \
 	$(SIM) $(TEMPCO_SHORT) dropout --corner ss_cold,ff_hot --samples 0 --out $(TEMPCO)/plain -j 2 || status=1; \
-	$(SIM) wake --corner ss_cold,ff_hot --samples 0 --out $(TEMPCO)/plain_wake -j 1 -D pool=3 || status=1; \
+	$(SIM) wake --corner ss_cold,ff_hot --samples 0 --out $(TEMPCO)/plain_wake -j 1 -D pool=3 -D wake_options=$(ALL_WAKES) || status=1; \
 	signoff sim benches/tempco.toml $(TEMPCO_SHORT) dropout_tc --corner ss_cold_tc,ff_hot_tc --samples 0 \
 	    --out $(TEMPCO)/kit -j 2 || status=1; \
 	signoff sim benches/tempco.toml wake_tc --corner ss_cold_tc,ff_hot_tc --at prf_dbm=0 --at iload=20e-6 --samples 0 \
-	    --out $(TEMPCO)/kit_wake -j 1 -D pool=3 || status=1; \
+	    --out $(TEMPCO)/kit_wake -j 1 -D pool=3 -D wake_options=$(ALL_WAKES) || status=1; \
 	exit $$status
 
 # Model parameters at every corner from the model testbench, then the datasheet's model curves and loss

@@ -22,6 +22,9 @@ SETTLE_AMPS = 10e-6
 # The boost's follower: the device from the boost switch's node SW onto the OTA's output, the shunt gate
 BOOST_NODES = ("xdut.xlim.xota.sw", "xdut.xlim.g")
 
+# The comparator's output and its inverse, high and low while the boost is on
+BOOST_ON = ("xdut.xlim.xota.z", "xdut.xlim.xota.zb")
+
 
 def boost_device(devices):
     """Path and model of the one device that joins the boost's nodes."""
@@ -55,9 +58,12 @@ def balance(volts, drawn, supplied):
 
 
 def operating_points(header, fixes, folder, name, volts, vectors):
-    """{vector: [value at each voltage]} of the macro with RF off and the store held at each voltage."""
+    """{vector: [value at each voltage]} of the macro with RF off and the store held at each voltage.
+
+    The boost comparator is steered towards its on state, as a catch from above leaves it, so that
+    a sample whose off point lies under the balance shows its boost on."""
     netlist, _ = harvest.macro_deck("limiter at held stores", header, {}, [], 1e-9, rf_on=0, hold=volts[0])
-    netlist += f"\n.nodeset v(xdut.ok)={max(volts):.6f}"
+    netlist += f"\n.nodeset v(xdut.ok)={max(volts):.6f} v({BOOST_ON[0]})={max(volts):.6f} v({BOOST_ON[1]})=0"
     steps = " ".join(f"{volt:.9g}" for volt in volts)
     analysis = f"foreach level {steps}\nalter vhold dc = $level\nop\nprint {' '.join(vectors)}\nend"
     _, log = harvest.run_spice(netlist, folder, name, analysis, fixes, write=False)

@@ -19,6 +19,7 @@ AVERAGED = 100
 SETTLED_SPAN = 2e-6
 LIMITER = "xdut.xlim"
 CASES = ["empty", "rest", *(f"sag{level}" for level in SAG_VOLTS)]
+WAKE_CASES = ["empty", "rest"]
 POINTS_PER_CYCLE = 30
 RECORD_POINTS = 20
 
@@ -111,7 +112,9 @@ def main():
     parser.add_argument("--record", type=float, help="run only the wake from empty, this many seconds, and print its settling")
     parser.add_argument("--start", type=float, help="with --record, start from a store precharged to this voltage, not empty")
     parser.add_argument("--pool", type=int, default=1, help="simulations at a time")
-    parser.add_argument("--cases", type=cases_of, default=CASES, help=f"comma-separated cases to run, of {','.join(CASES)}")
+    parser.add_argument("--cases", type=cases_of, default=WAKE_CASES,
+                        help=f"comma-separated cases to run, of {','.join(CASES)} (default: {','.join(WAKE_CASES)})")
+    parser.add_argument("--sag", action="store_true", help="run only the sag to the testbench's sag_volts and the return")
     options = parser.parse_args()
     iload = harvest.parameter("iload")
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -188,8 +191,9 @@ def main():
         return awake, worst, max(past, returned)
 
     runs = {"empty": empty, "rest": rest, **{f"sag{level}": functools.partial(sag, level) for level in SAG_VOLTS}}
+    chosen = [functools.partial(sag, harvest.parameter("sag_volts"))] if options.sag else [runs[case] for case in options.cases]
     with concurrent.futures.ThreadPoolExecutor(max(1, options.pool)) as pool:
-        cases = [pool.submit(runs[case]) for case in options.cases]
+        cases = [pool.submit(run) for run in chosen]
         results = [case.result() for case in cases]
 
     print(f"awake = {min(awake for awake, _, _ in results)}")
