@@ -2,7 +2,12 @@
 .subckt lim_clamp VDD G IB VSS
 
 * compensate the loop, bottom plate on VDD
-XCM G VDD sky130_fd_pr__cap_mim_m3_1 W=50 L=50
+* Four 25 x 25 um plates make the 50 x 50 um capacitor, because the kit's MIM generator
+* stops at 30 um a side.
+XCM1 G VDD sky130_fd_pr__cap_mim_m3_1 W=25 L=25
+XCM2 G VDD sky130_fd_pr__cap_mim_m3_1 W=25 L=25
+XCM3 G VDD sky130_fd_pr__cap_mim_m3_1 W=25 L=25
+XCM4 G VDD sky130_fd_pr__cap_mim_m3_1 W=25 L=25
 
 * hold the gate low while IB is low and the fast path is idle
 * IB carries the bias block's OK flag. CG is NOR(IB, H).
@@ -31,43 +36,37 @@ XMNC G CG VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=4
 * sense the VDD slew, trickle-biased
 * A two-terminal path from VDD to G cannot act, because the Miller capacitor makes G follow
 * VDD. The sense capacitor instead feeds a diode that the long PMOS stack pre-biases at
-* 3 to 12 nA, so the comparator fires about 0.15 V into a rise above 0.3 V/us.
-* The stack is 32 devices of L=5 rather than 8 of L=20. A long channel forming on a fast
-* supply ramp draws its charge from the 1 fF nodes beside it, which then dip 2 V below VSS.
-XMPT1 K1 VSS VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMPT2 K2 VSS K1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMPT3 K3 VSS K2 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMPT4 K4 VSS K3 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMPT5 K5 VSS K4 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMPT6 K6 VSS K5 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMPT7 K7 VSS K6 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMPT8 K8 VSS K7 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMPT9 K9 VSS K8 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMPT10 K10 VSS K9 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMPT11 K11 VSS K10 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMPT12 K12 VSS K11 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMPT13 K13 VSS K12 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMPT14 K14 VSS K13 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMPT15 K15 VSS K14 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMPT16 K16 VSS K15 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMPT17 K17 VSS K16 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMPT18 K18 VSS K17 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMPT19 K19 VSS K18 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMPT20 K20 VSS K19 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMPT21 K21 VSS K20 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMPT22 K22 VSS K21 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMPT23 K23 VSS K22 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMPT24 K24 VSS K23 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMPT25 K25 VSS K24 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMPT26 K26 VSS K25 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMPT27 K27 VSS K26 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMPT28 K28 VSS K27 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMPT29 K29 VSS K28 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMPT30 K30 VSS K29 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMPT31 K31 VSS K30 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMPT32 S VSS K31 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 6 to 12 nA, so the comparator fires about 0.15 V into a rise above 0.3 V/us.
+* Each inner node of the stack carries a 0.2 pF MIM capacitor to VDD, about three times the
+* gate capacitance it sees. Tied only to the gates on VSS, the nodes lagged a falling VDD
+* and were stranded above it once the stack turned off. The capacitors also supply the
+* channel charge on a fast supply ramp, which pulled the bare nodes 2 V below VSS.
+XMPT1 K1 VSS VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPT2 K2 VSS K1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPT3 K3 VSS K2 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPT4 K4 VSS K3 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPT5 K5 VSS K4 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPT6 K6 VSS K5 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPT7 K7 VSS K6 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPT8 S VSS K7 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCK1 K1 VDD sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+XCK2 K2 VDD sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+XCK3 K3 VDD sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+XCK4 K4 VDD sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+XCK5 K5 VDD sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+XCK6 K6 VDD sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+XCK7 K7 VDD sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XCS S VDD sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 XMNS S S VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* catch S and G below VSS
+* A falling VDD pulls about 0.2 uA out of S through the sense capacitor and 1 uA out of G through
+* the Miller capacitor, and below about 0.5 V nothing else can supply them. These wide lvt
+* devices conduct from VDD only once their node is under VSS, and are off by 0.3 V at rest.
+* Each is 40 fingers of 10 um, with the clamped node on the 20 inner strips, which halves
+* that node's junction and keeps it off the sense node's response.
+XMNSC VDD VSS S VSS sky130_fd_pr__nfet_01v8_lvt W=400 L=1 nf=40 ad=61 as=58 pd=432.2 ps=411.6
+XMNGC VDD VSS G VSS sky130_fd_pr__nfet_01v8_lvt W=400 L=1 nf=40 ad=61 as=58 pd=432.2 ps=411.6
 
 * compare the sensed current with a long lvt pull-up
 XMNM Y S VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -81,37 +80,6 @@ XMNH H Y VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps
 XMNF VDD H G VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * estimated wire loads
-CWIRE_K1 K1 VSS 1f
-CWIRE_K2 K2 VSS 1f
-CWIRE_K3 K3 VSS 1f
-CWIRE_K4 K4 VSS 1f
-CWIRE_K5 K5 VSS 1f
-CWIRE_K6 K6 VSS 1f
-CWIRE_K7 K7 VSS 1f
-CWIRE_K8 K8 VSS 1f
-CWIRE_K9 K9 VSS 1f
-CWIRE_K10 K10 VSS 1f
-CWIRE_K11 K11 VSS 1f
-CWIRE_K12 K12 VSS 1f
-CWIRE_K13 K13 VSS 1f
-CWIRE_K14 K14 VSS 1f
-CWIRE_K15 K15 VSS 1f
-CWIRE_K16 K16 VSS 1f
-CWIRE_K17 K17 VSS 1f
-CWIRE_K18 K18 VSS 1f
-CWIRE_K19 K19 VSS 1f
-CWIRE_K20 K20 VSS 1f
-CWIRE_K21 K21 VSS 1f
-CWIRE_K22 K22 VSS 1f
-CWIRE_K23 K23 VSS 1f
-CWIRE_K24 K24 VSS 1f
-CWIRE_K25 K25 VSS 1f
-CWIRE_K26 K26 VSS 1f
-CWIRE_K27 K27 VSS 1f
-CWIRE_K28 K28 VSS 1f
-CWIRE_K29 K29 VSS 1f
-CWIRE_K30 K30 VSS 1f
-CWIRE_K31 K31 VSS 1f
 CWIRE_CP CP VSS 1f
 CWIRE_CG CG VSS 2f
 CWIRE_S S VSS 2f
