@@ -121,7 +121,7 @@ The third review worked the first cut's own runs over the corners and their cros
    * - E4
      - ``wake_stress`` is 1.861 V at ss_cold, with lim_clamp's CG node coupled past a rail by XCB while VOUT overshoots, and PG floating above VOUT in the sag returns.
      - medium
-     - The runs showed other nodes than the ones named. In the clamp it was CP, between the NOR's two series PMOS: with OK high it floated, and the H edge drove it 0.31 V above VOUT through XMPO's gate, while CG stayed within its rails. The H device now sits on VDD and a 10 by 10 um MIM capacitor holds CP to VDD (note "Limiter clamp's NOR node coupled past VDD"). In the monitor, PG did not float above VOUT but was kicked about 0.25 V below VSS by its driver's gate on each rising edge, on a load of a few femtofarads. PG now carries a 5 by 5 um MIM capacitor to VSS (note "Power-good kicked past the rails by its own driver"). Partly mended: in the sag to 0.1 V the slew sensor's node S is still pulled to -0.6 V by its sense capacitor, and CG to -0.2 V at ff_hot by XCB. Both stay on the sign-off's pending list.
+     - The runs showed other nodes than the ones named. In the clamp it was CP, between the NOR's two series PMOS: with OK high it floated, and the H edge drove it 0.31 V above VOUT through XMPO's gate, while CG stayed within its rails. The H device now sits on VDD and a 10 by 10 um MIM capacitor holds CP to VDD (note "Limiter clamp's NOR node coupled past VDD"). In the monitor, PG did not float above VOUT but was kicked about 0.25 V below VSS by its driver's gate on each rising edge, on a load of a few femtofarads. PG now carries a 5 by 5 um MIM capacitor to VSS (note "Power-good kicked past the rails by its own driver"). Partly mended: in the sag to 0.1 V the slew sensor's node S is still pulled to -0.6 V by its sense capacitor, and CG to -0.2 V at ff_hot by XCB. Both stay on the sign-off's pending list. Later mended in full: the trickle stack's inner nodes carry MIM capacitors to VDD, and S and G each have a wide lvt NMOS from VDD that conducts only once its node is below VSS (note "Limiter nodes carried past the rails by a falling supply"). The project row ``limiter_excursion`` (at most 0.3 V) holds every limiter node near the rails.
      - ``wake`` on the clamp after the fix (``signoff sim signoff/hilwatt.toml wake --corner C``, extracted stage and shunt): CP stays within 17 mV above VOUT at every corner, and the largest pair is 1.677 V (ss_cold, bias XMPO3, empty store), 1.545 V (tt) and 1.582 V (ff_hot, monitor XMPI2, return after the sag to 0.9 V). On the monitor after its fix PG stays between -0.043 V and VOUT + 0.020 V at ss_cold. The row's figure on the whole circuit is in the table of results.
    * - E5
      - The kit's temperature coefficient of res_xhigh_po is dropped by ngspice, so the bias current is about 10 % lower at -40 C and 8 % higher at 85 C than simulated.

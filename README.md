@@ -53,7 +53,7 @@ Figures from `signoff run signoff/hilwatt.toml, commit ae44dfb, every figure as 
 | `pg_dropout` | VOUT at power-good's single fall on RF dropout, 20 uA on the 100 pF store (project row) | at least 0.95 V | 1.053 | 1.037 | 1.01 | extracted stage and shunt, other blocks schematic |
 <!-- rows end -->
 
-Two findings of the design review's third review are mended only in part and stand on `signoff/pending`: in the wake testbench's sag to 0.1 V two limiter nodes are still pulled below VSS through their capacitors to VDD (E4), and on a weak wake at ss_cold the output still overshoots the band for a few microseconds (E7). No row is missed by either.
+One finding of the design review's third review is mended only in part and stands on `signoff/pending`: on a weak wake at ss_cold the output still overshoots the band for a few microseconds (E7). No row is missed by it. The limiter nodes that the wake testbench's sags pulled past the rails (E4) are now held within 0.3 V of them by the project row `limiter_excursion`, which is not yet in the table above. Its figures from single-testbench runs are in the note "Limiter nodes carried past the rails by a falling supply".
 
 The drawn blocks' own rows are in the document "Layout": the stage's reverse current at 85 C (70.46 nA at ff_hot, at most 100 nA) and the shunt's full-load current (0.75018 mA at ss_cold, at least 0.75 mA), both from `signoff run` on `signoff/rect_stage.toml` and `signoff/shunt.toml`, extracted.
 
