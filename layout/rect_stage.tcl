@@ -1,8 +1,9 @@
 # Rectifier stage layout
 
 # Coordinates are in um, with x = 0 on the axis between the A half (left) and the B half (right).
-# Every A figure left of the axis has its B mirror image right of it, except the crossover of the
-# A and B tracks at the axis.
+# The PMOS row is A B B A, so the PMOS wiring is its own mirror image. A and B are balanced instead
+# by the track crossover at the axis: each net takes track 1 on one side and track 2 on the other,
+# one long and one short drain, and one long and one short gate.
 
 puts "rect_stage: drawing"
 
@@ -71,7 +72,7 @@ set tm [expr {$yp - 3.6}]
 set t2 [expr {$yp - 4.3}]
 set xp_in 1.5
 set xp_out 4.1
-set xn 4.1
+set xn 1.1
 
 # Devices
 puts "rect_stage: placing devices"
@@ -82,11 +83,11 @@ set ncell [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt \
 set ccell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 25 l 25]
 set hcell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 22 l 22]
 
-# PMOS fingers interleaved A B | A B, NMOS pair mirrored
+# PMOS fingers in common centroid A B | B A, NMOS pair side by side on the axis
 place $pcell xmpa1 [expr {-$xp_out}] $yp
 place $pcell xmpb1 [expr {-$xp_in}] $yp
-place $pcell xmpa2 $xp_in $yp
-place $pcell xmpb2 $xp_out $yp
+place $pcell xmpb2 $xp_in $yp
+place $pcell xmpa2 $xp_out $yp
 place $ncell xmna [expr {-$xn}] $yn
 place $ncell xmnb $xn $yn
 
@@ -140,41 +141,43 @@ pair m1 [expr {$xn - 0.755}] $yb2 [expr {$xn - 0.525}] [expr {$yn - 2.155}]
 pair m1 [expr {$xn + 0.525}] $yb2 [expr {$xn + 0.755}] [expr {$yn - 2.155}]
 pair m1 [expr {$xn - 0.9}] [expr {$yn + 2.005}] [expr {$xn + 0.9}] [expr {$yn + 2.235}]
 
-# outer columns, PMOS over NMOS: drain on metal 2 to track 1, gate on metal 1 to track 2
-foreach s {-1 1} {
-    set x [expr {$s * $xp_out}]
+# PMOS columns: drain on metal 2 and gate on metal 1 down to their tracks
+# Track 1 is B on the left and A on the right, track 2 the reverse. The outer (A) drain therefore
+# runs down to track 2 on the left and to track 1 on the right, and the other connections follow.
+proc column {x drain gate side} {
+    global yp t1 t2
     via1 $x [expr {$yp - 1.6}]
+    rect m2 [expr {$x - 0.13}] $drain [expr {$x + 0.13}] [expr {$yp - 1.6}]
+    via2 $x $drain
+    set xg [expr {$x + $side}]
+    rect m1 [expr {$xg - 0.13}] $gate [expr {$xg + 0.13}] [expr {$yp - 2.025}]
+    via1 $xg $gate
+    via2 $xg $gate
+}
+column [expr {-$xp_out}] $t2 $t1 0.6
+column [expr {-$xp_in}] $t1 $t2 -0.55
+column $xp_in $t2 $t1 0.55
+column $xp_out $t1 $t2 -0.6
+
+# NMOS drains up to track 2 of their own side
+foreach s {-1 1} {
+    set x [expr {$s * $xn}]
     via1 $x [expr {$yn + 1.5}]
-    rect m2 [expr {$x - 0.13}] [expr {$yn + 1.5}] [expr {$x + 0.13}] [expr {$yp - 1.6}]
-    via2 $x $t1
-    set xg [expr {$x + $s * -0.6}]
-    rect m1 [expr {$xg - 0.13}] [expr {$yn + 2.005}] [expr {$xg + 0.13}] [expr {$yp - 2.025}]
-    via1 $xg $t2
-    via2 $xg $t2
-}
-
-# inner PMOS: drain on metal 2 to track 2, gate on metal 1 to track 1
-foreach s {-1 1} {
-    set x [expr {$s * $xp_in}]
-    via1 $x [expr {$yp - 1.6}]
-    rect m2 [expr {$x - 0.13}] $t2 [expr {$x + 0.13}] [expr {$yp - 1.6}]
+    rect m2 [expr {$x - 0.13}] [expr {$yn + 1.5}] [expr {$x + 0.13}] $t2
     via2 $x $t2
-    set xg [expr {$x + $s * 0.55}]
-    rect m1 [expr {$xg - 0.13}] $t1 [expr {$xg + 0.13}] [expr {$yp - 2.025}]
-    via1 $xg $t1
-    via2 $xg $t1
 }
 
-# Tracks, metal 3
-# left: track 1 is A, track 2 is B; right: track 1 is B, track 2 is A
+# metal 3 tracks
+# Track 1 runs 0.9 um further out on the left, which brings B's wiring capacitance to within
+# 0.1 % of A's, to make up for A's metal 3 crossover.
 set xt 7.35
 set h 0.25
-rect m3 [expr {-$xt}] [expr {$t1 - $h}] -0.9 [expr {$t1 + $h}]
-rect m3 -0.15 [expr {$t1 - $h}] $xt [expr {$t1 + $h}]
-rect m3 -4.7 [expr {$t2 - $h}] 0.15 [expr {$t2 + $h}]
-rect m3 0.9 [expr {$t2 - $h}] 4.7 [expr {$t2 + $h}]
+rect m3 [expr {-$xt}] [expr {$t2 - $h}] 0.15 [expr {$t2 + $h}]
+rect m3 0.9 [expr {$t2 - $h}] $xt [expr {$t2 + $h}]
+rect m3 -5.25 [expr {$t1 - $h}] -0.9 [expr {$t1 + $h}]
+rect m3 -0.15 [expr {$t1 - $h}] 4.35 [expr {$t1 + $h}]
 
-# crossover: B stays on metal 3 across the axis, A drops to metal 2
+# crossover: A stays on metal 3 across the axis, B drops to metal 2
 rect m3 -0.15 $t2 0.15 $t1
 via2 -0.9 $t1
 via2 0.9 $t2
@@ -182,11 +185,18 @@ rect m2 -1.03 [expr {$tm - 0.13}] 1.03 [expr {$tm + 0.13}]
 rect m2 -1.03 $tm -0.77 $t1
 rect m2 0.77 $t2 1.03 $tm
 
-# coupling capacitor top plates to the tracks
+# NMOS gates: A's gate (B) joins the crossover, B's gate (A) rises to track 1
+rect m1 -0.53 [expr {$yn + 2.005}] -0.27 $tm
+via1 -0.4 $tm
+rect m1 0.27 [expr {$yn + 2.005}] 0.53 $t1
+via1 0.4 $t1
+via2 0.4 $t1
+
+# coupling capacitor top plates to track 2
 set xce [expr {$xc - 11.57 - 0.2}]
-pair m4 [expr {-$xt - 0.2}] [expr {$t1 - 0.2}] [expr {-$xce}] [expr {$t1 + 0.2}]
-via3 -$xt $t1
-via3 $xt $t1
+pair m4 [expr {-$xt - 0.2}] [expr {$t2 - 0.2}] [expr {-$xce}] [expr {$t2 + 0.2}]
+via3 -$xt $t2
+via3 $xt $t2
 
 # VLO from the bus down to the hold capacitor's bottom plate
 via1 0 [expr {($yb1 + $yb2) / 2.0}]
@@ -209,6 +219,27 @@ rect li -2.88 [expr {$yv - 0.17}] 2.88 [expr {$yv + 0.17}]
 rect mcon -2.8 [expr {$yv - 0.085}] 2.8 [expr {$yv + 0.085}]
 rect m1 -3.0 [expr {$yv - 0.2}] 3.0 [expr {$yv + 0.2}]
 
+# Substrate guard ring on VSS around the deep n-well
+# The p+ tap lies 0.3 um outside the n-well ring (difftap.11 asks 0.13 um), so 0.7 um from the deep
+# n-well, and it returns to the substrate tap along the axis under the hold capacitor.
+proc frame {layer x1 y1 x2 y2 width} {
+    rect $layer [expr {$x1 - $width}] [expr {$y1 - $width}] [expr {$x2 + $width}] $y1
+    rect $layer [expr {$x1 - $width}] $y2 [expr {$x2 + $width}] [expr {$y2 + $width}]
+    rect $layer [expr {$x1 - $width}] $y1 $x1 $y2
+    rect $layer $x2 $y1 [expr {$x2 + $width}] $y2
+}
+proc guard {layer inner outer} {
+    global xd top
+    frame $layer [expr {-$xd - $inner}] [expr {-$inner}] [expr {$xd + $inner}] [expr {$top + $inner}] \
+        [expr {$outer - $inner}]
+}
+guard psd 0.7 1.2
+guard psc 0.865 1.035
+guard li 0.78 1.12
+guard mcon 0.865 1.035
+guard m1 0.75 1.15
+rect m1 -0.5 [expr {$yv - 0.2}] 0.5 -0.75
+
 # Labels
 puts "rect_stage: labelling"
 label_on RFP m3 [expr {-$xc - 5}] [expr {$yc - 5}] [expr {-$xc + 5}] [expr {$yc + 5}]
@@ -216,8 +247,8 @@ label_on RFN m3 [expr {$xc - 5}] [expr {$yc - 5}] [expr {$xc + 5}] [expr {$yc + 
 label_on VLO m1 -4.5 $yb1 -3.5 $yb2
 label_on VHI m1 -2 [expr {$top - 0.25}] 2 [expr {$top + 0.3}]
 label_on VSS m1 -2 [expr {$yv - 0.2}] 2 [expr {$yv + 0.2}]
-label_on A m3 -7.0 [expr {$t1 - 0.2}] -6.0 [expr {$t1 + 0.2}]
-label_on B m3 6.0 [expr {$t1 - 0.2}] 7.0 [expr {$t1 + 0.2}]
+label_on A m3 -7.0 [expr {$t2 - 0.2}] -6.0 [expr {$t2 + 0.2}]
+label_on B m3 6.0 [expr {$t2 - 0.2}] 7.0 [expr {$t2 + 0.2}]
 set index 1
 foreach name {RFP RFN VLO VHI VSS} {
     select clear
