@@ -32,9 +32,11 @@ pictures: layout
 	for cell in $(DRAWN); do signoff extract signoff/$$cell.toml $$cell; done
 	$(PYTHON_EXE) layout/pictures.py $(DRAWN)
 
+# Magic's log is kept beside the cell, since it holds the drawn well areas that the parents use
 build/layout/%.mag: layout/%.tcl
 	mkdir -p build/layout
-	cd build/layout && $(MAGIC) $(CURDIR)/layout/$*.tcl </dev/null
+	cd build/layout && $(MAGIC) $(CURDIR)/layout/$*.tcl </dev/null >$*.log 2>&1 || { cat $*.log; exit 1; }
+	cat build/layout/$*.log
 
 # Checks of the design review's methods, recorded in the design review (tt, one run folder each)
 REVIEW = build/review
