@@ -110,8 +110,8 @@ def read_raw(path):
 
 
 DIODE_MODELS = {
-    "sky130_fd_pr__model__parasitic__diode_pw2dn": "diodeint",
-    "sky130_fd_pr__model__parasitic__diode_ps2dn": "sky130_fd_pr__model__parasitic__diode_ps2dn_diode",
+    "sky130_fd_pr__model__parasitic__diode_pw2dn": ("diodeint", "rs=0"),
+    "sky130_fd_pr__model__parasitic__diode_ps2dn": ("sky130_fd_pr__model__parasitic__diode_ps2dn_diode", "rs=0 cj=0 cjsw=0"),
 }
 
 
@@ -119,8 +119,11 @@ def diode_fixes(devices):
     """altermod lines that take the deep n-well diodes' series resistance out.
 
     The kit gives these diodes rs = 900e-12, which ngspice scales by the area to about 1e-11 ohm,
-    and the huge conductance leaves microamp rounding errors on the stage rails."""
-    return [f"altermod {path}:{DIODE_MODELS[model]} rs=0" for path, _, model in devices if model in DIODE_MODELS]
+    and the huge conductance leaves microamp rounding errors on the stage rails. The substrate
+    junction also loses its capacitance, because the extracted stage already carries the deep
+    n-well's capacitance to the substrate."""
+    return [f"altermod {path}:{DIODE_MODELS[model][0]} {DIODE_MODELS[model][1]}"
+            for path, _, model in devices if model in DIODE_MODELS]
 
 
 def run_spice(netlist, folder, name, analysis, alters=(), minutes=40, write=True):

@@ -9,13 +9,14 @@ Reverse leakage from a resting store
 .control
 save i(vchain) i(vshunt) i(vclamp) v(xrect.v1) v(xrect.v2) v(xrect.x1.a) v(xrect.x1.b) v(xrect.x2.a) v(xrect.x2.b) v(xrect.x3.a) v(xrect.x3.b)
 
-* remove the deep n-well diodes' series resistance, which leaves microamp rounding errors
+* remove the deep n-well diodes' series resistance, which leaves microamp rounding errors,
+* and the substrate junction's capacitance, which the extracted stage already holds
 altermod xrect.xw1.xdpw:diodeint rs=0
 altermod xrect.xw2.xdpw:diodeint rs=0
 altermod xrect.xw3.xdpw:diodeint rs=0
-altermod xrect.xw1.xdsub:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
-altermod xrect.xw2.xdsub:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
-altermod xrect.xw3.xdsub:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
+altermod xrect.xw1.xdsub:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0 cj=0 cjsw=0
+altermod xrect.xw2.xdsub:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0 cj=0 cjsw=0
+altermod xrect.xw3.xdsub:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0 cj=0 cjsw=0
 
 * settle, then average the last 10 us
 tran 50n 50u

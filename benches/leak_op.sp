@@ -4,13 +4,14 @@ Reverse leakage from a plain operating point
 
 .control
 
-* remove the deep n-well diodes' series resistance, which leaves microamp rounding errors
+* remove the deep n-well diodes' series resistance, which leaves microamp rounding errors,
+* and the substrate junction's capacitance, which the extracted stage already holds
 altermod xrect.xw1.xdpw:diodeint rs=0
 altermod xrect.xw2.xdpw:diodeint rs=0
 altermod xrect.xw3.xdpw:diodeint rs=0
-altermod xrect.xw1.xdsub:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
-altermod xrect.xw2.xdsub:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
-altermod xrect.xw3.xdsub:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
+altermod xrect.xw1.xdsub:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0 cj=0 cjsw=0
+altermod xrect.xw2.xdsub:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0 cj=0 cjsw=0
+altermod xrect.xw3.xdsub:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0 cj=0 cjsw=0
 
 * take the plain operating point, where every stage sits metastable
 op

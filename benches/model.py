@@ -205,7 +205,7 @@ def extract(folder, header, netlist_text, workers):
         names = [f"i(vr{index})" for index in range(len(STAGE_VOLTS))]
         names += [f"i(vw{index})" for index in range(len(STAGE_VOLTS))]
         names += [f"i(vu{index}_{level})" for level in range(1, harvester.STAGES + 1) for index in range(len(STAGE_VOLTS))]
-        fixes = [f"altermod {path}:{model} rs=0" for path, model in well_diodes(netlist)]
+        fixes = [f"altermod {path}:{model} {alters}" for path, model, alters in well_diodes(netlist)]
         steps = "op\n" + "\n".join(f"print {name}" for name in names)
         _, log = harvest.run_spice(netlist, folder, "stage_rest", steps, fixes, write=False)
         return dict(zip(names, printed(log, names)))
@@ -273,10 +273,11 @@ def extract(folder, header, netlist_text, workers):
 
 
 def well_diodes(netlist):
-    """(path, model) of the well diodes below each stage_wells instance of a deck, for the rs fix."""
+    """(path, model, alterations) of the well diodes below each stage_wells instance of a deck."""
     paths = [word.lower() for word in re.findall(r"^(X\S+)\s.*stage_wells\s*$", netlist, re.M)]
-    return [(f"{path}.{name}", model) for path in paths
-            for name, model in (("xdpw", "diodeint"), ("xdsub", "sky130_fd_pr__model__parasitic__diode_ps2dn_diode"))]
+    return [(f"{path}.{name}", *harvest.DIODE_MODELS[model]) for path in paths
+            for name, model in (("xdpw", "sky130_fd_pr__model__parasitic__diode_pw2dn"),
+                                ("xdsub", "sky130_fd_pr__model__parasitic__diode_ps2dn"))]
 
 
 # Transistors

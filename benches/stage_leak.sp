@@ -16,9 +16,10 @@ XW VLO VHI 0 stage_wells
 .control
 save i(vhi) v(x1.a) v(x1.b)
 
-* remove the deep n-well diodes' series resistance, which leaves microamp rounding errors
+* remove the deep n-well diodes' series resistance, which leaves microamp rounding errors,
+* and the substrate junction's capacitance, which the extracted stage already holds
 altermod xw.xdpw:diodeint rs=0
-altermod xw.xdsub:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
+altermod xw.xdsub:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0 cj=0 cjsw=0
 
 * settle, then average the last 10 us
 tran 50n 50u

@@ -78,7 +78,7 @@ def diode_fix():
     lines = []
     for stage in (1, 2, 3):
         lines.append(f"altermod xrect.xw{stage}.xdpw:diodeint rs=0")
-        lines.append(f"altermod xrect.xw{stage}.xdsub:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0")
+        lines.append(f"altermod xrect.xw{stage}.xdsub:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0 cj=0 cjsw=0")
     return "\n".join(lines)
 
 

@@ -179,7 +179,7 @@ def test_diode_fixes_name_each_deep_well_diode():
                ("xdut.xrect.x1.xmna", ["a", "b", "0", "0"], "sky130_fd_pr__nfet_01v8_lvt")]
     assert harvest.diode_fixes(devices) == [
         "altermod xdut.xrect.xw1.xdpw:diodeint rs=0",
-        "altermod xdut.xrect.xw1.xdsub:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0",
+        "altermod xdut.xrect.xw1.xdsub:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0 cj=0 cjsw=0",
     ]
 
 
