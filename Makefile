@@ -18,13 +18,15 @@ rf: setup layout
 signoff: setup layout
 	signoff run $(CONFIG)
 
+MATCH_JOBS ?= 3
+
 match: build/layout/rect_stage.mag
 	signoff extract signoff/rect_stage.toml rect_stage
-	$(PYTHON) benches/tune_match.py build/extracted/rect_stage.spice
+	$(PYTHON) benches/tune_match.py build/extracted/rect_stage.spice --jobs $(MATCH_JOBS)
 
 # Drawn blocks, written by their Magic scripts under build/layout
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN = rect_stage shunt
+DRAWN = rect_stage shunt lim_div
 
 layout: $(DRAWN:%=build/layout/%.mag)
 

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # Antenna match tuning
 
+import argparse
 import concurrent.futures
 import math
 import os
@@ -205,9 +206,14 @@ def report(label, l_total, c_shunt, result):
 
 def main():
     # Take the stage's netlist, the extracted one once it is drawn
-    global STAGE
-    if len(sys.argv) > 1:
-        STAGE = Path(sys.argv[1]).resolve()
+    global STAGE, PARALLEL
+    parser = argparse.ArgumentParser(description="Tune the antenna match on the rectifier chain.")
+    parser.add_argument("stage", nargs="?", help="stage netlist (default: the schematic)")
+    parser.add_argument("--jobs", type=int, default=PARALLEL, help="simulations at a time")
+    args = parser.parse_args()
+    if args.stage:
+        STAGE = Path(args.stage).resolve()
+    PARALLEL = max(1, args.jobs)
     if not STAGE.is_file():
         sys.exit(f"tune_match: no stage netlist {STAGE}")
     folder = Path(tempfile.mkdtemp(prefix="tune_match_"))
