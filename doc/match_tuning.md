@@ -16,23 +16,23 @@ The script first reads the chip's large-signal input impedance from the fundamen
 
 ## Result
 
-The last run (`make match`, tt, on the extracted stage) gave the values below.
+The last run (`make match MATCH_JOBS=2`, tt, on the extracted stage inside the rectifier parent with its estimated wire loads) gave the values below.
 
 | Quantity | Value |
 | --- | --- |
-| Series inductance, total | 97.42 nH (48.71 nH per leg) |
-| Coil resistance per leg | 7.00 ohm |
-| Off-chip shunt capacitance | 147 fF |
-| Chip input at the operating point | 4.72 kohm, 153 fF |
-| VOUT | 1.229 V |
-| PCE | 45.9 % |
-| Conversion, DC out over RF in at the pins | 55.8 % |
+| Series inductance, total | 97.34 nH (48.67 nH per leg) |
+| Coil resistance per leg | 6.995 ohm |
+| Off-chip shunt capacitance | 137 fF |
+| Chip input at the operating point | 4.71 kohm, 165 fF |
+| VOUT | 1.224 V |
+| PCE | 45.6 % |
+| Conversion, DC out over RF in at the pins | 55.4 % |
 
-The computed match (91.90 nH, 173 fF) gave 45.6 %, and the chosen grid point lies on the grid's edge. The extraction adds about 20 fF to the chip's input capacitance against the schematic's estimated wire loads (133 fF), and the shunt capacitor shrinks by 18 fF to make up for it. The same script on the schematic had given 96.86 nH and 165 fF.
+The computed match (91.83 nH, 161 fF) gave 45.3 %, and the chosen grid point lies on the grid's edge. The rectifier parent's wire loads for the RF bus (15.9 fF and 14.6 fF to VSS and 3.8 fF across the pins) raise the chip's input capacitance from 153 fF to 165 fF, and the shunt capacitor shrinks by 10 fF to make up for it. Before those wire loads, the same script on the extracted stage had given 97.42 nH and 147 fF, and on the schematic 96.86 nH and 165 fF.
 
 ## Resonance across the corners
 
-The match is held while the chip's input moves with the corner. `make resonance` runs the rf testbench with `--impedance` at -10 dBm and 33 kohm at every corner on the extracted stage. At its balanced point it reads the chip's large-signal input from the fundamental of the pin voltage and of the coil current, less the shunt capacitor's own current. The resonance is the frequency at which the coils, looking into the shunt capacitor, the chip's capacitance and its resistance, present a real impedance. The mismatch loss is the power that the 73 ohm antenna loses by reflection at 915 MHz.
+The match is held while the chip's input moves with the corner. The table below was taken with the match of 97.42 nH and 147 fF, before the rectifier parent's wire loads were added. `make resonance` runs the rf testbench with `--impedance` at -10 dBm and 33 kohm at every corner on the extracted stage. At its balanced point it reads the chip's large-signal input from the fundamental of the pin voltage and of the coil current, less the shunt capacitor's own current. The resonance is the frequency at which the coils, looking into the shunt capacitor, the chip's capacitance and its resistance, present a real impedance. The mismatch loss is the power that the 73 ohm antenna loses by reflection at 915 MHz.
 
 | Corner | Chip input | Resonance | Mismatch loss at 915 MHz | PCE |
 | --- | --- | --- | --- | --- |
