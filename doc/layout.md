@@ -1,29 +1,42 @@
 # Layout
 
-Two blocks are drawn: the rectifier stage and the shunt device. Each is a short Magic Tcl script in `layout/` that places the kit's device generators and paints the wires, wells and taps. `make layout` writes the cells to `build/layout/`, and `make pictures` extracts them and writes the pictures below. Each block has its own sign-off configuration (`signoff/rect_stage.toml`, `signoff/shunt.toml`), where DRC (the kit's KLayout deck and Magic's full rules), netgen LVS and the extraction are judged, with one row on the block alone. The macro's configuration simulates both from their extracted netlists. The other blocks are still simulated as schematics with estimated wire loads.
+Three blocks are drawn: the rectifier stage, the shunt device and the limiter divider. Each is a short Magic Tcl script in `layout/` that places the kit's device generators and paints the wires, wells and taps. `make layout` writes the cells to `build/layout/`, with Magic's log beside each cell (`build/layout/CELL.log`), and `make pictures` extracts them and writes the pictures below. Each block has its own sign-off configuration (`signoff/rect_stage.toml`, `signoff/shunt.toml`, `signoff/lim_div.toml`), where DRC (the kit's KLayout deck and Magic's full rules), netgen LVS and the extraction are judged, with one row on the block alone. The macro's configuration simulates all three from their extracted netlists. The other blocks are still simulated as schematics with estimated wire loads.
 
 ## Rectifier stage
 
 ![rectifier stage](pictures/rect_stage.png)
 
-The stage is symmetric about the vertical axis between its A half (left) and its B half (right). The two 25 by 25 um coupling capacitors sit on either side, with their bottom plates (metal 3) on RFP and RFN. The deep n-well in the middle holds the PMOS row under its top edge, with the n-well ring on VHI, and the NMOS pair in the isolated p-well, tapped to VLO. The PMOS fingers are interleaved A B A B and the NMOS pair is mirrored, so A and B see the same devices and wiring. The A and B tracks cross once, on the axis. The 22 by 22 um hold capacitor lies below, with a VSS substrate tap under it. The cell is 71.5 by 51.1 um (3650 um2 by signoff's count).
+The A coupling capacitor sits on the left and the B capacitor on the right, both 25 by 25 um with their bottom plates (metal 3) on RFP and RFN. The deep n-well in the middle holds the PMOS row under its top edge, with the n-well ring on VHI, and the NMOS pair in the isolated p-well, tapped to VLO. The 22 by 22 um hold capacitor lies below.
 
-Magic's sky130 extraction gives no junction device for the deep n-well or the isolated p-well, so both junctions stay in the rectifier parent (`stage_wells` in `top/rectifier.spice`) with the drawn areas: the p-well is 10.74 by 7.93 um (85.22 um2, 37.35 um) and the deep n-well 12.80 by 14.06 um (180.03 um2, 53.73 um).
+The PMOS fingers are drawn in common centroid, A B B A, so a linear gradient across the row moves both devices alike. The NMOS pair sits side by side on the axis with its centres 2.2 um apart. Since the PMOS row is its own mirror image, A and B are balanced by their routing rather than by mirror symmetry. The two metal 3 tracks cross once, on the axis, so each net takes the upper track on one side and the lower track on the other, and each has one long and one short drain connection and one long and one short gate connection. The upper track runs 0.9 um further out on the left to make up for the A crossover's metal 3, which brings B's wiring capacitance within 0.1 % of A's.
 
-Note that the extraction also carries the deep n-well's own capacitance to the substrate (about 21.6 fF of the 28.9 fF from VHI to VSS), which the junction diode in `stage_wells` models again. It is counted twice in the macro's testbenches, on VHI, a DC node.
+A p+ substrate tap ring on VSS surrounds the deep n-well and collects the substrate current that the switching wells inject before it reaches the neighbouring stages. Its inner edge lies 0.3 um outside the n-well ring (difftap.11 asks 0.13 um), which is 0.7 um from the deep n-well, and it joins the VSS tap below the hold capacitor along the axis. The cell is still 71.5 by 51.1 um (3650 um2 by signoff's count).
 
-The extracted wiring capacitance of each net (`signoff extract signoff/rect_stage.toml rect_stage`) is given below. A and B are equal within 0.3 %.
+Magic's sky130 extraction gives no junction device for the deep n-well or the isolated p-well, so both junctions stay in the rectifier parent (`stage_wells` in `top/rectifier.spice`) with the drawn areas: the p-well is 10.74 by 7.93 um (85.22 um2, 37.35 um) and the deep n-well 12.80 by 14.06 um (180.03 um2, 53.73 um). The layout script prints both, and the test `tests/test_stage_wells.py` draws the stage in a folder of its own and fails unless the parent's diodes carry the printed areas.
+
+The extraction already carries the deep n-well's capacitance to the substrate (120 aF/um2 over 180.03 um2, 21.6 fF of the 31.3 fF from VHI to VSS), which the kit's ps2dn diode in `stage_wells` would model again (14.0 fF at zero bias at tt). It is therefore counted once, in the extraction. Every testbench that holds the rectifier sets `cj=0 cjsw=0` on that diode in the same `altermod` line that removes its series resistance, and the diode keeps its leakage. Note that Magic's rules also give the isolated p-well 120 aF/um2 of overlap to the deep n-well (about 10 fF of the VHI to VLO figure) while the pw2dn diode carries the junction's own 33 fF at zero bias. That part is left counted twice, because it lies across the 0.87 pF hold capacitor.
+
+The extracted wiring capacitance of each net (`signoff extract signoff/rect_stage.toml rect_stage`) is given below. A and B are equal within 0.2 %.
 
 | Net | To VSS | To VHI | To VLO | A to B | Total, without the coupling capacitor's fringe |
 | --- | --- | --- | --- | --- | --- |
-| A | 2.81 fF | 3.51 fF | 2.69 fF | 4.09 fF | 13.1 fF |
-| B | 2.84 fF | 3.47 fF | 2.68 fF | 4.09 fF | 13.1 fF |
-| RFP | 13.35 fF | 0.31 fF | 0.16 fF | | 13.9 fF |
-| RFN | 13.35 fF | 0.30 fF | 0.16 fF | | 13.9 fF |
-| VHI | 28.92 fF | | 56.21 fF | | 92.7 fF |
-| VLO | 10.58 fF | 56.21 fF | | | 72.5 fF |
+| A | 2.88 fF | 3.41 fF | 2.71 fF | 4.18 fF | 13.2 fF |
+| B | 2.84 fF | 3.42 fF | 2.74 fF | 4.18 fF | 13.2 fF |
+| RFP | 13.66 fF | 0.14 fF | 0.17 fF | | 14.0 fF |
+| RFN | 13.66 fF | 0.14 fF | 0.17 fF | | 14.0 fF |
+| VHI | 31.30 fF | | 55.83 fF | | 94.2 fF |
+| VLO | 12.65 fF | 55.83 fF | | | 74.3 fF |
 
-The fringe between each coupling capacitor's plates adds 55.4 fF in parallel with it (RFP to A, RFN to B). The schematic had assumed 5 fF on A and B, 12 fF of bottom plate on RFP and RFN, and 6 fF on VLO and VHI. Against those estimates the extraction adds about 20 fF to the chip's differential input capacitance, and the match was tuned again on the extracted stage (see "Antenna match tuning").
+The fringe between each coupling capacitor's plates adds 55.4 fF in parallel with it (RFP to A, RFN to B). The guard ring adds 2.4 fF to VHI and its return under the hold capacitor 2.1 fF to VLO, both DC nodes. The schematic had assumed 5 fF on A and B, 12 fF of bottom plate on RFP and RFN, and 6 fF on VLO and VHI. Against those estimates the extraction adds about 20 fF to the chip's differential input capacitance, and the match was tuned again on the extracted stage (see "Antenna match tuning").
+
+The rectifier parent also carries estimated wire loads for the wiring between the three stages, placed side by side at a 75 um pitch. The RF bus is two metal 4 lines 2 um wide and 2 um apart above the row, 150 um each, with metal 3 spurs down to the coupling capacitors, which gives 15.9 fF from RFP and 14.6 fF from RFN to VSS and 3.8 fF across the pins from the kit's per-um figures. Each link from one stage's VHI to the next stage's VLO is 55 um of metal 3 between neighbouring hold capacitors (5.2 fF). The wire loads and the stage's mends move PCE as below (`signoff sim signoff/hilwatt.toml rf --corner C --at prf_dbm=-10 --at rload=33000 --at iload=0 --samples 0`, extracted stage and shunt, other blocks schematic). The stage's mends alone leave PCE within 0.02 pp, and the 1 pp that the wire loads cost at tt comes back once the match is tuned again.
+
+| Corner | Before the mends | Mends, no wire loads | Mends and wire loads, old match | Match tuned again |
+| --- | --- | --- | --- | --- |
+| tt | 43.462 % (1.1975 V) | 43.484 % (1.1975 V) | 42.528 % (1.1845 V) | 43.304 % (1.1954 V) |
+| ss_cold | 31.576 % (1.0204 V) | | 31.982 % (1.0270 V) | 31.724 % (1.0228 V) |
+
+The last column also holds the drawn limiter divider.
 
 ## Shunt
 
@@ -31,11 +44,51 @@ The fringe between each coupling capacitor's plates adds 55.4 fF in parallel wit
 
 The shunt is one generator device of 24 fingers, each 5 um wide and 0.5 um long, with its gate contacted at both ends and a guard ring on VSS. The drain and source straps are 1.9 um of metal 2, which carries about 5.3 mA at the kit's 2.8 mA/um, seven times the 0.75 mA of full load. The cell is 21.8 by 7.0 um (152 um2). Its extracted wiring is 6.27 fF from D to G, 17.86 fF from D to VSS and 14.59 fF from G to VSS.
 
+## Limiter divider
+
+![limiter divider](pictures/lim_div.png)
+
+The divider is 41 equal units of `res_xhigh_po_0p35`, each 33 um long, drawn by one generator cell of 43 units side by side at a 0.83 um pitch inside a guard ring on VSS. The upper arm (VDD to TAP) takes the 21 odd units and the lower arm (TAP to VSS) the 20 even ones, so the arms alternate U L U ... L U and both have their centroid on the middle unit. The ratio is set by the count, 20/41, and needs no trimmed length. A dummy unit at each end, with both ends on VDD, gives the outer units the same neighbours as the inner ones.
+
+Each arm is a series chain whose links alternate between the top and bottom ends of its units. The upper arm's links run on metal 2 on the inner row of each end and the lower arm's on the outer row, so every link passes over the other arm's contacts without touching them. The chain nodes are labelled NU1 to NU20 from VDD and NL1 to NL19 from VSS, as in the schematic, so that testbenches can reach them. The 18 by 18 um tap capacitor (0.65 pF) lies to the right of the array with its top plate on TAP and its bottom plate on VSS. The cell is 58.9 by 39.5 um (2330 um2 by signoff's count).
+
+The schematic lists the same 41 units, node names and dummies. LVS merges each arm's series units and drops the dummies as shorted devices. The extracted wiring (`signoff extract signoff/lim_div.toml lim_div`) is 33.1 fF from TAP to VSS and 0.41 fF from TAP to VDD, beside the tap capacitor, and 12.0 fF from VDD to VSS. Each chain node has about 0.46 fF to VSS (NU1 1.2 fF, beside the VSS link) and about 1.06 fF to its neighbour in the other arm.
+
+### Operating points with the drawn divider
+
+The kit's `res_xhigh_po` lowers its resistance as the voltage across it grows, and with 41 units in the schematic one of 30 limreg samples at tt once settled with inner nodes hundreds of volts away (see the note "Limiter divider landed on a false operating point"). The extracted divider has every unit as its own device, so the testbenches that hold the limiter were run on it under mismatch. Every run found its true operating point, and no testbench needed a nodeset on the chain nodes.
+
+| Run (extracted divider, stage and shunt, other blocks schematic) | Result |
+| --- | --- |
+| `signoff sim signoff/hilwatt.toml limiter_dc --corner tt --samples 30` | all 30 samples printed, TAP at 1.20 V 0.58258 to 0.58774 V, knee 0.057 to 0.115 nA, full-load VOUT 1.2218 to 1.2375 V |
+| `signoff sim signoff/hilwatt.toml leak --corner tt --samples 20` | all 20 samples printed, 32.26 to 41.42 nA (typical 36.21 nA), shunt 0.86 to 1.39 nA |
+| `signoff sim signoff/hilwatt.toml limreg --corner ss_cold --samples 30` | all 30 samples printed, 1.2255 to 1.2415 V |
+| `signoff sim signoff/hilwatt.toml leak --corner ff_hot --samples 0` | 100.6 nA |
+
+The limiter testbenches check that TAP lies within 5 mV of the divider ratio before they print, and leak reads the shunt's own current, so a false point would have shown. Under signoff's hsa compatibility mode the `limiter_dc` sweep falls back to gmin stepping at nearly every point, as it did with the two long resistors, and one sample now takes about 2 minutes instead of 1.
+
+With the divider extracted, the limiter's rows move as below from the results table (`signoff sim signoff/hilwatt.toml limiter_dc loop limreg iq --corner tt,ss_cold,ff_hot --samples 0`).
+
+| Row | tt | ss_cold | ff_hot |
+| --- | --- | --- | --- |
+| `limiter_knee` (nA) | 0.06374 | 0.02885 | 1.675 |
+| `limiter_full_load` (V) | 1.231 | 1.2353 | 1.2282 |
+| `loop_stability` (deg) | 58.97 (59.09) | 70.41 (70.24) | 49.78 (50.2) |
+| `iq` (uA) | 1.144 | 0.6666 | 1.776 |
+| limreg VOUT (V) | 1.2309 | 1.2352 | 1.2281 |
+
+A figure in parentheses is the table's, where it differs. The phase margin at ff_hot drops by 0.4 deg, still above 45 deg.
+
 ## Own rows
 
 | Configuration | Row | Limit | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- | --- |
 | `rect_stage` | Stage reverse current at 85 C, 0.4 V across it, resolved start | at most 100 nA | 11.06 nA | 1.65 nA | 70.46 nA |
 | `shunt` | Drain current with D at 1.23 V and the gate at 0.8117 V | at least 0.75 mA | 1.2334 mA | 0.75018 mA | 1.6364 mA |
+| `lim_div` | Ratio TAP/VDD with VDD at 1.23 V | 0.486829 to 0.488780 | 0.487886 | 0.487886 | 0.487886 |
 
-The stages are in series, so each carries the chain's whole reverse current, and the stage row holds it to the plan's chain budget. The shunt row's gate voltage is the gate drive at which the schematic's limiter sinks the full 0.75 mA at ss_cold, so that row shows that the drawn device matches the schematic, with little margin by construction. All figures in this table are from the extracted layouts (`signoff run signoff/rect_stage.toml` and `signoff run signoff/shunt.toml`).
+The stages are in series, so each carries the chain's whole reverse current, and the stage row holds it to the plan's chain budget. The stage's figures are the same to four digits before and after the common-centroid PMOS, the guard ring and the zeroed substrate diode capacitance, as expected for a DC current. The shunt row's gate voltage is the gate drive at which the schematic's limiter sinks the full 0.75 mA at ss_cold, so that row shows that the drawn device matches the schematic, with little margin by construction.
+
+The divider row holds the ratio to 20/41 within 0.2 %, which moves the limiter's 1.23 V balance by 2.5 mV, under half of the OTA's 3 sigma offset referred to VOUT. One unit more or less in either arm moves the ratio by at least 1.2 %. The divider draws 123 nA at tt (10.0 Mohm), 107 nA at ss_cold and 145 nA at ff_hot from 1.23 V.
+
+All figures in this table are from the extracted layouts (`signoff run signoff/rect_stage.toml`, `signoff run signoff/shunt.toml` and `signoff run signoff/lim_div.toml`).
