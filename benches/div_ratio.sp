@@ -24,7 +24,7 @@ let idiv_na = -i(vdd) * 1e9
 let ratio = v(tap) / v(vdd)
 echo "divider current $&idiv_na nA"
 
-* report only when every chain node lies between the rails
+* report only when the chain's end and middle nodes lie between the rails
 let high = max(v(xdiv.nu1), max(v(xdiv.nu10), v(xdiv.nl10)))
 let low = min(v(xdiv.nu20), min(v(xdiv.nl1), v(xdiv.nl19)))
 if high le v(vdd) & low ge 0

@@ -54,9 +54,9 @@ XL18 NL17 NL18 VSS sky130_fd_pr__res_xhigh_po_0p35 l=33
 XL19 NL18 NL19 VSS sky130_fd_pr__res_xhigh_po_0p35 l=33
 XL20 NL19 TAP VSS sky130_fd_pr__res_xhigh_po_0p35 l=33
 
-* end dummies, 33 um each, tied to VDD
-XD1 VDD VDD VSS sky130_fd_pr__res_xhigh_po_0p35 l=33
-XD2 VDD VDD VSS sky130_fd_pr__res_xhigh_po_0p35 l=33
+* end dummies, 33 um each, tied to VSS
+XD1 VSS VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=33
+XD2 VSS VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=33
 
 * balance the input pair's capacitance
 * The OTA's 0.7 pF at TAP is tied to VDD through the pair's channel and well, so without

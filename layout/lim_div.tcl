@@ -3,7 +3,7 @@
 # Coordinates are in um, with the resistor array centred on the origin.
 # The 41 active units alternate U L U ... L U between the upper arm (21 units, VDD to TAP) and the
 # lower arm (20 units, TAP to VSS), so both arms have their centroid on the middle unit. A dummy at
-# each end, tied to VDD, gives the outer units the same neighbours as the inner ones.
+# each end, tied to VSS, gives the outer units the same neighbours as the inner ones.
 
 puts "lim_div: drawing"
 
@@ -98,31 +98,29 @@ for {set k 1} {$k <= 19} {incr k} {
 }
 
 # Rails
-# VSS: top of unit 2 to the guard ring's left side
-set xr [expr {($ring1 + $ring2) / 2.0}]
-via1 [unit_x 2] $outer
-via1 -$xr $outer
-rect m2 -$xr [expr {$outer - 0.15}] [unit_x 2] [expr {$outer + 0.15}]
-
-# VDD: bottom of unit 1 and of dummy 0, out past the left side of the guard ring
-set xv [expr {-$edge - 1.2}]
-via1 [unit_x 1] -$outer
-via1 [unit_x 0] -$outer
-rect m2 $xv [expr {-$outer - 0.15}] [unit_x 1] [expr {-$outer + 0.15}]
-
-# dummies: both ends of units 0 and 42 to VDD on metal 3, joined below the guard ring
-# A dummy with every terminal on VSS, the simulator's ground, made each DC sweep point of the
-# limiter testbench fall back to gmin stepping, so the dummies are tied to VDD instead.
-set yd [expr {-$edge - 1.6}]
-foreach index {0 42} {
+# dummies: both ends of units 0 and 42 to the guard ring
+foreach index {0 42} side {-1 1} {
     set x [unit_x $index]
     foreach end {-1 1} {
-        via1 $x [expr {$end * $inner}]
-        via2 $x [expr {$end * $inner}]
+        set y1 [expr {$end * $pad1}]
+        set y2 [expr {$end * $pad2}]
+        if {$side < 0} {
+            rect m1 [expr {-$ring1}] [expr {min($y1, $y2)}] [expr {$x - 0.125}] [expr {max($y1, $y2)}]
+        } else {
+            rect m1 [expr {$x + 0.125}] [expr {min($y1, $y2)}] $ring1 [expr {max($y1, $y2)}]
+        }
     }
-    rect m3 [expr {$x - 0.15}] [expr {$yd - 0.15}] [expr {$x + 0.15}] $inner
 }
-rect m3 [expr {[unit_x 0] - 0.15}] [expr {$yd - 0.15}] [expr {[unit_x 42] + 0.15}] [expr {$yd + 0.15}]
+
+# VSS: top of unit 2 to the top of dummy 0
+via1 [unit_x 2] $outer
+via1 [unit_x 0] $outer
+rect m2 [unit_x 0] [expr {$outer - 0.15}] [unit_x 2] [expr {$outer + 0.15}]
+
+# VDD: bottom of unit 1, out past the left side of the guard ring
+set xv [expr {-$edge - 1.2}]
+via1 [unit_x 1] -$outer
+rect m2 $xv [expr {-$outer - 0.15}] [unit_x 1] [expr {-$outer + 0.15}]
 
 # TAP: tops of units 40 and 41, out past the right side of the guard ring to the capacitor
 via1 [unit_x 40] $outer
@@ -144,6 +142,7 @@ via3 $xt $outer
 rect m4 [expr {$xt - 0.2}] 5.0 [expr {$xt + 0.2}] $outer
 
 # bottom plate to the guard ring's right side
+set xr [expr {($ring1 + $ring2) / 2.0}]
 set xb [expr {$edge + 0.6}]
 via1 $xr 0
 rect m2 $xr -0.15 $xb 0.15

@@ -48,11 +48,11 @@ The shunt is one generator device of 24 fingers, each 5 um wide and 0.5 um long,
 
 ![limiter divider](pictures/lim_div.png)
 
-The divider is 41 equal units of `res_xhigh_po_0p35`, each 33 um long, drawn by one generator cell of 43 units side by side at a 0.83 um pitch inside a guard ring on VSS. The upper arm (VDD to TAP) takes the 21 odd units and the lower arm (TAP to VSS) the 20 even ones, so the arms alternate U L U ... L U and both have their centroid on the middle unit. The ratio is set by the count, 20/41, and needs no trimmed length. A dummy unit at each end, with both ends on VDD, gives the outer units the same neighbours as the inner ones.
+The divider is 41 equal units of `res_xhigh_po_0p35`, each 33 um long, drawn by one generator cell of 43 units side by side at a 0.83 um pitch inside a guard ring on VSS. The upper arm (VDD to TAP) takes the 21 odd units and the lower arm (TAP to VSS) the 20 even ones, so the arms alternate U L U ... L U and both have their centroid on the middle unit. The ratio is set by the count, 20/41, and needs no trimmed length. A dummy unit at each end, with both ends on VSS, gives the outer units the same neighbours as the inner ones.
 
-Each arm is a series chain whose links alternate between the top and bottom ends of its units. The upper arm's links run on metal 2 on the inner row of each end and the lower arm's on the outer row, so every link passes over the other arm's contacts without touching them. The chain nodes are labelled NU1 to NU20 from VDD and NL1 to NL19 from VSS, as in the schematic, so that testbenches can reach them. The 18 by 18 um tap capacitor (0.65 pF) lies to the right of the array with its top plate on TAP and its bottom plate on VSS. The cell is 58.9 by 39.5 um (2330 um2 by signoff's count).
+Each arm is a series chain whose links alternate between the top and bottom ends of its units. The upper arm's links run on metal 2 on the inner row of each end and the lower arm's on the outer row, so every link passes over the other arm's contacts without touching them. The chain nodes are labelled NU1 to NU20 from VDD and NL1 to NL19 from VSS, as in the schematic, so that testbenches can reach them. The 18 by 18 um tap capacitor (0.65 pF) lies to the right of the array with its top plate on TAP and its bottom plate on VSS. The cell is 58.9 by 38.7 um (2281 um2 by signoff's count).
 
-The schematic lists the same 41 units, node names and dummies. LVS merges each arm's series units and drops the dummies as shorted devices. The extracted wiring (`signoff extract signoff/lim_div.toml lim_div`) is 33.1 fF from TAP to VSS and 0.41 fF from TAP to VDD, beside the tap capacitor, and 12.0 fF from VDD to VSS. Each chain node has about 0.46 fF to VSS (NU1 1.2 fF, beside the VSS link) and about 1.06 fF to its neighbour in the other arm.
+The schematic lists the same 41 units, node names and dummies. LVS merges each arm's series units and drops the dummies as shorted devices. The extracted wiring (`signoff extract signoff/lim_div.toml lim_div`) is 33.5 fF from TAP to VSS, beside the tap capacitor, and 0.87 fF from VDD to VSS. Each chain node has about 0.46 fF to VSS (NU1 1.5 fF, beside the VSS link) and about 1.06 fF to its neighbour in the other arm.
 
 ### Operating points with the drawn divider
 
