@@ -73,7 +73,7 @@ With the divider extracted, the limiter's rows move as below from the results ta
 | --- | --- | --- | --- |
 | `limiter_knee` (nA) | 0.06374 | 0.02885 | 1.675 |
 | `limiter_full_load` (V) | 1.231 | 1.2353 | 1.2282 |
-| `loop_stability` (deg) | 58.97 (59.09) | 70.41 (70.24) | 49.78 (50.2) |
+| `loop_stability` (deg) | 58.97 (59.09) | 70.42 (70.24) | 49.76 (50.2) |
 | `iq` (uA) | 1.144 | 0.6666 | 1.776 |
 | limreg VOUT (V) | 1.2309 | 1.2352 | 1.2281 |
 
