@@ -25,13 +25,15 @@ rf: setup layout
 signoff: setup layout
 	signoff run $(CONFIG)
 
+MATCH_JOBS ?= 3
+
 match: build/layout/rect_stage.mag
 	signoff extract signoff/rect_stage.toml rect_stage
-	$(PYTHON) benches/tune_match.py build/extracted/rect_stage.spice
+	$(PYTHON) benches/tune_match.py build/extracted/rect_stage.spice --jobs $(MATCH_JOBS)
 
 # Drawn blocks, written by their Magic scripts under build/layout
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN = rect_stage shunt lim_ota
+DRAWN = rect_stage shunt lim_ota lim_div
 
 layout: $(DRAWN:%=build/layout/%.mag)
 
@@ -39,9 +41,11 @@ pictures: layout
 	for cell in $(DRAWN); do signoff extract signoff/$$cell.toml $$cell; done
 	$(PYTHON_EXE) layout/pictures.py $(DRAWN)
 
+# Magic's log is kept beside the cell, since it holds the drawn well areas that the parents use
 build/layout/%.mag: layout/%.tcl
 	mkdir -p build/layout
-	cd build/layout && $(MAGIC) $(CURDIR)/layout/$*.tcl </dev/null
+	cd build/layout && $(MAGIC) $(CURDIR)/layout/$*.tcl </dev/null >$*.log 2>&1 || { cat $*.log; exit 1; }
+	cat build/layout/$*.log
 
 # Checks of the design review's methods, recorded in the design review (tt, one run folder each)
 REVIEW = build/review
