@@ -27,8 +27,8 @@ CWIRE_G G 0 10f
 .control
 save v(vout) v(g) v(ok) v(tap) i(vsh)
 
-* sweep the store through the knee and the full-load point
-dc VOUT 1.15 1.27 0.5m
+* sweep the store through the knee and the full-load point, no wider, since each point takes gmin steps
+dc VOUT 1.19 1.255 0.5m
 let ishunt = i(vsh)
 meas dc okmin min v(ok)
 meas dc tap120 find v(tap) when v(vout)=1.2
