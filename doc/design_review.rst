@@ -170,3 +170,63 @@ The slow wake of E6 and E7 was recorded with ``make weak-wake`` after the mends:
 
 The findings E6 and E7 had reported the same case at ss_cold before the mends, with OK rising twice and VOUT at 1.366 V at 64 us, back in the band only at 80 us.
 
+
+Fourth review
+-------------
+
+The fourth review read the landed limiter, its testbenches and the drawn stage. Each case names the circuit that its figures come from. Figures of rows are in the table of results, from the CI run named there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 25 36
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - L1
+     - The loop, the full-load balance and the weak catch were judged on a current source with a guessed output resistance in place of the rectifier (200, 20 and 2 kohm, or 770 uA alone).
+     - high
+     - ``loop`` is now a command testbench. At each loop point (-14 dBm with 3 uA, -6 and 0 dBm with 20 uA) two held-store trials of the macro with RF, at 1.15 and 1.22 V, give the rectifier's Norton equivalent, and the limiter, bias and monitor are run on it by double injection at the shunt gate, as before. At -6 and 0 dBm the testbench then holds the store at the loop's balance and steps the load from 20 to 25 uA and back with 1 ns edges on the macro with RF, and the same step on the Norton equivalent. ``limreg`` finds the full-load balance at 0 dBm from a held store's current and the limiter's own current. ``limstep`` runs the macro from a store at 1.15 V at -14 dBm with 3 uA (note "Full-load balance on the macro thrown off by its start").
+     - ``loop`` prints each point's shunt current, VOUT, Norton source and resistance beside its margin. At tt (before the limiter was drawn) the rectifier is 18.0 uA behind 205 kohm at -14 dBm, 87.6 uA behind 149 kohm at -6 dBm and 207 uA behind 156 kohm at 0 dBm, against the 200, 20 and 2 kohm that were guessed, and the shunt carries 6.0, 48 and 157 uA. The project rows ``loadstep_agreement`` (overshoot on the macro within 15 pp of the Norton equivalent's) and ``loadstep_rings`` (at most one ring) hold the step, and the largest gap, 10.8 pp, is at ff_hot (note "Load step read before the store had settled"). ``make review-e7`` records the weak catch.
+   * - L2
+     - The boost comparator in the OTA has no hysteresis, its pair (W=8 L=2) has an offset sigma of 3.2 mV, and in one of 30 samples at ss_cold the boost stayed partly on after settling.
+     - high
+     - A four-finger W=12 L=4 pair a side (offset sigma 1.15 mV at ss_cold), a 15 % skew that sets the off point, and a switched mirror device that sets the on point 2.6 to 2.9 mV higher and feeds back, so Z snaps (note "Limiter boost comparator without hysteresis").
+     - ``ota_boost`` over 30 samples (schematic): the off point at TAP is 1.42 to 6.71 mV at ss_cold and 4.75 to 9.62 mV at ff_hot. The project row ``boost_settled`` reads the boost current left on at the ``limreg`` balance, with the comparator's operating point steered to its on state, over 30 samples at ss_cold and ff_hot.
+   * - L3
+     - ``wake`` judged a run by VOUT averaged over its last 100 cycles and PG at its last point.
+     - medium
+     - A run is awake only when every cycle mean of VOUT over its last 2 us lies within 1.14 to 1.26 V and PG is high throughout them. The returns after RF comes back run 3.2 us instead of 2.5 us, so that their last 2 us begin after the first overshoot. The returns after a sag run as their own testbench, ``wake_sag``, one run for each sag level, with the project rows ``sag_wake`` and ``sag_stress``.
+     - ``tests/test_wake.py`` holds the judgement to synthetic runs: one cycle mean at 1.28 V 0.8 us into the span, one at 1.11 V, and PG low for 10 ns each fail it, and a run that overshoots before the span passes. At tt the return after the sag to 0.16 V had been in the band from 1.0 us of its 2.55 us, so it failed the new judgement until the returns were lengthened.
+   * - E4
+     - In the sag to 0.1 V the clamp's sense node S went 0.61 V below VSS and the trickle stack's inner nodes up to 0.64 V above VOUT, and G reached -0.31 V at ss_cold.
+     - medium
+     - The stack is eight devices of L=20 with a 10 by 10 um MIM capacitor from each inner node to VDD, and S and G each have a 400 um lvt NMOS from VDD with its gate on VSS, which conducts only once its node is below VSS (note "Limiter nodes carried past the rails by a falling supply").
+     - ``wake`` and ``wake_sag`` print the farthest that any limiter node goes past a rail (project rows ``limiter_excursion`` and ``sag_excursion``, at most 0.3 V). On the schematic clamp the worst was 0.225 V (tt), 0.292 V (ss_cold) and 0.197 V (ff_hot), against 0.607, 0.635 and 0.479 V before. The catch is slower: RF returning onto a resting store peaks at 1.493, 1.494 and 1.543 V, against 1.454, 1.482 and 1.477 V.
+   * - E7
+     - A weak wake at ss_cold overshoots to 1.320 V and stays 5.55 us above the band.
+     - medium
+     - The comparator is faster (tail of 4 IB, lvt inverter), its stop level is clear of VDD at ss_cold (lvt follower and replica), and the boost is 100 times IB. Not removed: the row stays on the pending list.
+     - Five attempts on the stand-in catch are recorded in the note "Limiter boost comparator without hysteresis". On the macro, ``make review-e7`` (-14 dBm, 3 uA, from 1.15 V, drawn OTA and divider, schematic clamp) peaks at 1.2969, 1.2715 and 1.2829 V and stays 1.22, 1.62 and 0.80 us above 1.26 V (tt, ss_cold, ff_hot). ``make weak-wake`` is recorded in the table below.
+   * - D1
+     - The stage's deep n-well has no substrate guard ring, its PMOS fingers are interleaved A B A B, and its NMOS pair lies 8.2 um apart.
+     - medium
+     - A p+ ring on VSS around the deep n-well, the PMOS in common centroid A B B A and the NMOS pair side by side on the axis, 2.2 um apart.
+     - ``signoff run signoff/rect_stage.toml``: DRC and LVS clean, ``stage_leakage`` unchanged to four digits (11.06, 1.651 and 70.46 nA). A and B carry 13.21 and 13.23 fF of wiring.
+   * - D2
+     - The well junction areas in the rectifier parent are typed by hand.
+     - low
+     - The layout script prints them, and ``make layout`` keeps Magic's log.
+     - ``tests/test_stage_wells.py`` runs the layout script and holds the areas in ``top/rectifier.spice`` to the printed ones.
+   * - D3
+     - The deep n-well's capacitance to the substrate is counted twice, once by the extraction and once by the ps2dn diode.
+     - low
+     - The diode keeps its leakage, and its junction capacitance is set to zero where its series resistance already is (the ``altermod`` of every testbench that holds the rectifier).
+     - The extraction's 21.6 fF alone remains. The p-well's capacitance to the deep n-well (about 10 fF, across the 0.87 pF hold capacitor) is still counted twice, as the document "Layout" says.
+   * - D4
+     - The rectifier parent has no wire loads for the RF bus or for V1 and V2 between the stages.
+     - low
+     - Estimated loads for three stages side by side at a 75 um pitch, with the RF bus on metal 4: 15.9 fF on RFP, 14.6 fF on RFN, 3.8 fF across them and 5.2 fF on V1 and V2. The match was tuned again on them (97.34 nH, 137 fF).
+     - ``rf`` at -10 dBm into 33 kohm at tt: 43.48 % with the mends alone, 42.53 % with the wire loads on the old match and 43.30 % after tuning again.
