@@ -31,7 +31,7 @@ match: build/layout/rect_stage.mag
 
 # Drawn blocks, written by their Magic scripts under build/layout
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN = rect_stage shunt lim_ota
+DRAWN = rect_stage shunt lim_ota lim_clamp
 
 layout: $(DRAWN:%=build/layout/%.mag)
 

@@ -79,10 +79,4 @@ XMNH H Y VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps
 * 1.05 V (ff_hot) to 1.35 V (ss_cold) and cannot stall a wake at a VDD the OTA cannot serve.
 XMNF VDD H G VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* estimated wire loads
-CWIRE_CP CP VSS 1f
-CWIRE_CG CG VSS 2f
-CWIRE_S S VSS 2f
-CWIRE_Y Y VSS 2f
-CWIRE_H H VSS 2f
 .ends lim_clamp
