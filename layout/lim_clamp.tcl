@@ -335,6 +335,14 @@ foreach net $channel {
         [expr {$xmax($net) + 0.25}] [expr {$track($net) + 0.25}]
 }
 
+# report the key nets' track lengths
+foreach net {S G CG} {
+    puts [format "lim_clamp: %s track %.1f um" $net [expr {$xmax($net) - $xmin($net)}]]
+}
+puts [format "lim_clamp: catches at %.1f to %.1f um and %.1f to %.1f um, loop capacitor from %.1f um" \
+    [lindex $strips(xmnsc) 0] [lindex $strips(xmnsc) end] \
+    [lindex $strips(xmngc) 0] [lindex $strips(xmngc) end] [expr {$xa - 27.46}]]
+
 # Labels, ports in the order of the schematic
 puts "lim_clamp: labelling"
 proc tag {net} {

@@ -1,6 +1,6 @@
 # Layout
 
-Three blocks are drawn: the rectifier stage, the shunt device and the limiter OTA. Each is a short Magic Tcl script in `layout/` that places the kit's device generators and paints the wires, wells and taps. `make layout` writes the cells to `build/layout/`, and `make pictures` extracts them and writes the pictures below. Each block has its own sign-off configuration (`signoff/rect_stage.toml`, `signoff/shunt.toml`, `signoff/lim_ota.toml`), where DRC (the kit's KLayout deck and Magic's full rules), netgen LVS and the extraction are judged, with one row on the block alone. The macro's configuration simulates them from their extracted netlists. The other blocks are still simulated as schematics with estimated wire loads.
+Four blocks are drawn: the rectifier stage, the shunt device, the limiter OTA and the limiter clamp. Each is a short Magic Tcl script in `layout/` that places the kit's device generators and paints the wires, wells and taps. `make layout` writes the cells to `build/layout/`, and `make pictures` extracts them and writes the pictures below. Each block has its own sign-off configuration (`signoff/rect_stage.toml`, `signoff/shunt.toml`, `signoff/lim_ota.toml`, `signoff/lim_clamp.toml`), where DRC (the kit's KLayout deck and Magic's full rules), netgen LVS and the extraction are judged, with one row on the block alone. The macro's configuration simulates them from their extracted netlists. The other blocks are still simulated as schematics with estimated wire loads.
 
 ## Rectifier stage
 
@@ -50,6 +50,34 @@ The dummies have gate, source and drain on VDD, so LVS drops them. The n-tap und
 
 The extracted wiring adds 105 fF to INP, 98 fF to INN, 78 fF to OUT, 154 fF to TAIL, 75 fF to D1, 24 fF to the comparator's output Z and 46 fF to its tail TS (`signoff extract signoff/lim_ota.toml lim_ota`). INP sees 19 fF to VDD and 13 fF to INN, and most of the rest is to the tracks that its jumpers cross. The schematic had assumed 10 fF on TAIL, 5 fF on D1 and 2 fF on each inner node of the boost. The extra capacitance on Z slows the comparator, so the weak catch at ss_cold is a few millivolts higher from the layout than from the schematic (see "Limiter boost comparator without hysteresis").
 
+## Limiter clamp
+
+![limiter clamp](pictures/lim_clamp.png)
+
+The clamp is drawn like the OTA, with its PMOS row above a channel of metal 3 tracks and its NMOS row below. The MIM capacitors stand in one row above the PMOS row. Their bottom plates are joined by a metal 3 rail, which drops to the VDD track over the PMOS row and takes the n-tap on the way. Each top plate drops on metal 4 to its own track, at a point clear of the NMOS jumpers that rise past that track.
+
+The trickle stack XMPT1 to XMPT8 is one generator device of eight 20 um fingers on a shared diffusion, with its strips left apart, so it extracts as eight devices in series. Each of its seven inner strips drops to a short track under its own 10 by 10 um capacitor (XCK1 to XCK7), and the seven tracks share one level of the channel. The sense capacitor XCS, the coupling capacitor XCB, the capacitor XCP and the loop capacitor follow from left to right. The loop capacitor is the generator's 2 by 2 array of 25 um plates (XCM1 to XCM4). The generator joins that array's top plates only within a column, so each column drops to G.
+
+The NMOS row holds, from left to right, the catch on S, the sense diode XMNS and its mirror XMNM, the inverter and NOR devices, the pull-down XMNC, the follower XMNF and the catch on G. Each catch is one generator device of 40 fingers, 10 um by 1 um, with VDD on the 21 even strips, both ends included, and its clamped node on the 20 odd strips between them. XMNC is a single 20 um finger, so a p-tap strip runs on both sides of the NMOS row. The catch on S lies under the stack's S end and the catch on G under the loop capacitor, so the tracks of S and G are 57.0 and 55.5 um long and that of CG 18.4 um.
+
+| Devices | Arrangement |
+| --- | --- |
+| Sense diode XMNS and mirror XMNM (lvt NMOS, 2 um by 0.5 um) | adjacent single fingers, same orientation, sources on the left |
+| Catches XMNSC, XMNGC (lvt NMOS, 400 um by 1 um) | 40 fingers each, clamped node on the inner strips |
+| Trickle stack XMPT1 to XMPT8 | one shared diffusion, one capacitor above each inner node |
+
+The cell is 266.5 by 94.3 um (25150 um2 by signoff's count). Magic extracts each catch as 40 devices of 10 um, which netgen merges into one of 400 um. netgen compares W and L only, so the schematic keeps `nf=40` and the junction areas of the drawn fingers.
+
+The extracted wiring capacitance of the key nets (`signoff extract signoff/lim_clamp.toml lim_clamp`) is given below. The schematic had assumed 2 fF on S and CG and nothing on G.
+
+| Net | To VDD | To VSS | To other nets | Total |
+| --- | --- | --- | --- | --- |
+| G | 267.35 fF | 47.52 fF | 2.65 fF | 317.5 fF |
+| S | 97.12 fF | 38.76 fF | 3.60 fF | 139.5 fF |
+| CG | 26.08 fF | 7.46 fF | 6.44 fF | 40.0 fF |
+
+S and G each face VDD along the 40 interleaved fingers of their catch, and each capacitor adds the fringe of its plates (about 10.7 fF on each 10 by 10 um plate, from the trickle nodes K1 to K7). The 97 fF from S to VDD adds about a tenth to the 1 pF sense capacitor. CP carries 16.7 fF, H 15.4 fF and Y 10.2 fF, against the 1 to 2 fF assumed.
+
 ## Own rows
 
 | Configuration | Row | Limit | tt | ss_cold | ff_hot |
@@ -57,5 +85,6 @@ The extracted wiring adds 105 fF to INP, 98 fF to INN, 78 fF to OUT, 154 fF to T
 | `rect_stage` | Stage reverse current at 85 C, 0.4 V across it, resolved start | at most 100 nA | 11.06 nA | 1.65 nA | 70.46 nA |
 | `shunt` | Drain current with D at 1.23 V and the gate at 0.8117 V | at least 0.75 mA | 1.2334 mA | 0.75018 mA | 1.6364 mA |
 | `lim_ota` | DC gain from INP to OUT at OUT = 0.45 V | at least 40 | 110.8 | 59.6 | 209.8 |
+| `lim_clamp` | Current XMNC sinks from G held at 0.3 V, IB at 0 V, VDD at 1.2 V | at least 12 uA | 1167.6 uA | 1351.3 uA | 1051.0 uA |
 
-The stages are in series, so each carries the chain's whole reverse current, and the stage row holds it to the plan's chain budget. The shunt row's gate voltage is the gate drive at which the schematic's limiter sinks the full 0.75 mA at ss_cold, so that row shows that the drawn device matches the schematic, with little margin by construction. The OTA row is the architecture's knee budget, which needs a gain of at least 40 from TAP to the shunt gate near its threshold. Its testbench (`ota_gain`) feeds IB from a kit resistor of about 7.5 Mohm and sweeps INP through the reference. INP sits 1.41, 1.99 and 1.46 mV under the reference at that output (tt, ss_cold, ff_hot). All figures in this table are from the extracted layouts (`signoff run signoff/rect_stage.toml`, `signoff run signoff/shunt.toml` and `signoff run signoff/lim_ota.toml`).
+The stages are in series, so each carries the chain's whole reverse current, and the stage row holds it to the plan's chain budget. The shunt row's gate voltage is the gate drive at which the schematic's limiter sinks the full 0.75 mA at ss_cold, so that row shows that the drawn device matches the schematic, with little margin by construction. The OTA row is the architecture's knee budget, which needs a gain of at least 40 from TAP to the shunt gate near its threshold. Its testbench (`ota_gain`) feeds IB from a kit resistor of about 7.5 Mohm and sweeps INP through the reference. INP sits 1.41, 1.99 and 1.46 mV under the reference at that output (tt, ss_cold, ff_hot). The clamp row asks for the 12 uA of Miller current that a 2.4 V/us rise drives into the 5 pF loop capacitor, with G still under 0.3 V. Its testbench (`clamp_hold`) starts the cell from its operating point, where H rests at 0 V and CG at VDD, and reads the current into G through a zero-volt source. That current is net of the catch on G and the follower, which both feed G. All figures in this table are from the extracted layouts (`signoff run signoff/rect_stage.toml`, `signoff run signoff/shunt.toml`, `signoff run signoff/lim_ota.toml` and `signoff run signoff/lim_clamp.toml`).
