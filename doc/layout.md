@@ -56,7 +56,7 @@ The extracted wiring adds 105 fF to INP, 98 fF to INN, 78 fF to OUT, 154 fF to T
 
 The clamp is drawn like the OTA, with its PMOS row above a channel of metal 3 tracks and its NMOS row below. The MIM capacitors stand in one row above the PMOS row. Their bottom plates are joined by a metal 3 rail, which drops to the VDD track over the PMOS row and takes the n-tap on the way. Each top plate drops on metal 4 to its own track, at a point clear of the NMOS jumpers that rise past that track.
 
-The trickle stack XMPT1 to XMPT8 is one generator device of eight 20 um fingers on a shared diffusion, with its strips left apart, so it extracts as eight devices in series. Each of its seven inner strips drops to a short track under its own 10 by 10 um capacitor (XCK1 to XCK7), and the seven tracks share one level of the channel. The sense capacitor XCS, the coupling capacitor XCB, the capacitor XCP and the loop capacitor follow from left to right. The loop capacitor is the generator's 2 by 2 array of 25 um plates (XCM1 to XCM4). The generator joins that array's top plates only within a column, so each column drops to G.
+The trickle stack XMPT1 to XMPT8 is one generator device of eight 20 um fingers on a shared diffusion, with its strips left apart, so it extracts as eight devices in series. Each of its seven inner strips drops to a short track, which the top plate of its own 10 by 10 um capacitor above the row (XCK1 to XCK7) also reaches. The seven tracks share one level of the channel. The sense capacitor XCS, the coupling capacitor XCB, the capacitor XCP and the loop capacitor follow from left to right. The loop capacitor is the generator's 2 by 2 array of 25 um plates (XCM1 to XCM4). The generator joins that array's top plates only within a column, so each column drops to G.
 
 The NMOS row holds, from left to right, the catch on S, the sense diode XMNS and its mirror XMNM, the inverter and NOR devices, the pull-down XMNC, the follower XMNF and the catch on G. Each catch is one generator device of 40 fingers, 10 um by 1 um, with VDD on the 21 even strips, both ends included, and its clamped node on the 20 odd strips between them. XMNC is a single 20 um finger, so a p-tap strip runs on both sides of the NMOS row. The catch on S lies under the stack's S end and the catch on G under the loop capacitor, so the tracks of S and G are 57.0 and 55.5 um long and that of CG 18.4 um.
 
@@ -76,7 +76,22 @@ The extracted wiring capacitance of the key nets (`signoff extract signoff/lim_c
 | S | 97.12 fF | 38.76 fF | 3.60 fF | 139.5 fF |
 | CG | 26.08 fF | 7.46 fF | 6.44 fF | 40.0 fF |
 
-S and G each face VDD along the 40 interleaved fingers of their catch, and each capacitor adds the fringe of its plates (about 10.7 fF on each 10 by 10 um plate, from the trickle nodes K1 to K7). The 97 fF from S to VDD adds about a tenth to the 1 pF sense capacitor. CP carries 16.7 fF, H 15.4 fF and Y 10.2 fF, against the 1 to 2 fF assumed.
+S and G run beside VDD along the 40 interleaved fingers of their catch. The trickle nodes K1 to K7, which have little wiring besides their capacitor, carry about 10.7 fF each to VDD. The 97 fF from S to VDD adds about a tenth to the 1 pF sense capacitor. CP carries 16.7 fF, H 15.4 fF and Y 10.2 fF, against the 1 to 2 fF assumed.
+
+The macro's testbenches were run with the clamp from its extraction (stage, shunt and OTA extracted too) and, for comparison, with the clamp's schematic, by `signoff sim signoff/hilwatt.toml leak iq limiter_dc --corner tt,ss_cold,ff_hot --samples 0 -j 2` and `signoff sim signoff/hilwatt.toml wake_sag --corner ss_cold --samples 0 -j 2`. The schematic runs used a copy of the configuration without the clamp's `layout` entry.
+
+| Figure | Corner | Drawn clamp | Schematic clamp |
+| --- | --- | --- | --- |
+| Leakage at 85 C (`leak`) | tt, ss_cold, ff_hot | 36.31, 22.49, 101.40 nA | 36.23, 22.42, 101.31 nA |
+| Quiescent current at 1.0 V (`iq`) | tt, ss_cold, ff_hot | 1.3993, 0.6929, 2.2100 uA | 1.3992, 0.6929, 2.2099 uA |
+| Knee current (`limiter_dc`) | tt, ss_cold, ff_hot | 0.0638, 0.0288, 1.6983 nA | 0.0638, 0.0288, 1.6980 nA |
+| Full-load VOUT (`limiter_dc`) | tt, ss_cold, ff_hot | 1.2307, 1.2350, 1.2277 V | 1.2307, 1.2350, 1.2277 V |
+| `limiter_excursion_v`, sag to 0.1, 0.5, 0.9 V | ss_cold | 0.2805, 0.1626, 0.0918 V | 0.2804, 0.1625, 0.0907 V |
+| VOUT peak on the return, sag to 0.1, 0.5, 0.9 V | ss_cold | 1.267, 1.468, 1.511 V | 1.260, 1.455, 1.490 V |
+| `vpair_max_v`, sag to 0.1, 0.5, 0.9 V | ss_cold | 1.3206, 1.4869, 1.5301 V | 1.3148, 1.4623, 1.4999 V |
+
+The largest excursion is still S, 0.280 V below VSS after the sag to 0.1 V, against the limit of 0.3 V. The `iq` row is stated at tt, where it reads 1.3993 uA, and its 2.21 uA at ff_hot is the same with either clamp. The return peaks rise by 7 to 21 mV with the drawn clamp, because the comparator fires later. In two runs of the sag to 0.9 V at ss_cold, each with the extracted clamp less the wiring of some nets (through the clamp's `extracted` key), the peak was 1.492 V without the wiring of Y and H and 1.507 V without that of S, so most of the delay comes from the comparator's output nodes.
+
 
 ## Own rows
 
