@@ -53,9 +53,9 @@ Figures from `signoff run signoff/hilwatt.toml, commit ae44dfb, every figure as 
 | `pg_dropout` | VOUT at power-good's single fall on RF dropout, 20 uA on the 100 pF store (project row) | at least 0.95 V | 1.053 | 1.037 | 1.01 | extracted stage and shunt, other blocks schematic |
 <!-- rows end -->
 
-One finding of the design review's third review is mended only in part and stands on `signoff/pending`: on a weak wake at ss_cold the output still overshoots the band for a few microseconds (E7). No row is missed by it. The limiter nodes that the wake testbench's sags pulled past the rails (E4) are now held within 0.3 V of them by the project row `limiter_excursion`, which is not yet in the table above. Its figures from single-testbench runs are in the note "Limiter nodes carried past the rails by a falling supply".
+One finding stands on `signoff/pending`: the limiter's first overshoot when a weak field lifts the store through the balance (E7, from the third review). It is smaller at ss_cold than before but not removed, and on the macro with RF it leaves the band for about 1 to 2 us at every corner (`make review-e7`). No row is missed by it. The fourth review's findings and their mends are in the design review.
 
-The drawn blocks' own rows are in the document "Layout": the stage's reverse current at 85 C (70.46 nA at ff_hot, at most 100 nA), the shunt's full-load current (0.75018 mA at ss_cold, at least 0.75 mA) and the limiter OTA's gain at the knee (59.6 at ss_cold, at least 40), from `signoff run` on `signoff/rect_stage.toml`, `signoff/shunt.toml` and `signoff/lim_ota.toml`, extracted.
+The drawn blocks' own rows are in the document "Layout", from `signoff run` on each block's configuration, extracted: the stage's reverse current at 85 C (70.46 nA at ff_hot, at most 100 nA), the shunt's full-load current (0.75018 mA at ss_cold, at least 0.75 mA), the limiter OTA's gain at the knee (59.6 at ss_cold, at least 40), the limiter divider's ratio (0.487886 at every corner, 20/41 within 0.2 %) and the limiter clamp's gate pull-down (1051 uA at ff_hot, at least 12 uA).
 
 The weak rows hold down to these input powers with 3 uA, on the extracted stage and shunt (`make weak-margin`, that is `signoff sim signoff/hilwatt.toml rf --at prf_dbm=P --at rload=1e12 --at iload=3e-6 --corner C`, run before the third review's mends to the limiter, monitor and bias):
 
@@ -69,7 +69,7 @@ At ss_cold the weak rows have one decibel of margin. The match's resonance moves
 
 ## Sign-off
 
-The project is signed off by the sign-off tool `signoff`, which the project needs installed. `signoff run signoff/hilwatt.toml` runs every testbench of the macro at the corners tt, ss_cold and ff_hot, with fixed-seed mismatch runs where matching matters, and holds each figure to the specification's limits in `signoff/hilwatt.limits.toml`. `signoff/rect_stage.toml`, `signoff/shunt.toml` and `signoff/lim_ota.toml` judge the three drawn blocks: DRC, netgen LVS and one row on the extracted netlist each. The verdict is the last line of each run, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, a row each with its reason and figure.
+The project is signed off by the sign-off tool `signoff`, which the project needs installed. `signoff run signoff/hilwatt.toml` runs every testbench of the macro at the corners tt, ss_cold and ff_hot, with fixed-seed mismatch runs where matching matters, and holds each figure to the specification's limits in `signoff/hilwatt.limits.toml`. `signoff/rect_stage.toml`, `signoff/shunt.toml`, `signoff/lim_ota.toml`, `signoff/lim_div.toml` and `signoff/lim_clamp.toml` judge the five drawn blocks: DRC, netgen LVS and one row on the extracted netlist each. The verdict is the last line of each run, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, a row each with its reason and figure.
 
 Each run also plants the configuration's faults in a copy of the project and checks that a row catches them: the power-good tap switches driven the wrong way round (caught by `pg_hyst`), a missing via on the stage's hold capacitor (caught by LVS in the stage configuration), and the bias resistor typed a decade short (caught by `iq`, 8.35 uA at tt), a slip that the model sees through the limiter, monitor and bias current of its block simulations. With that slip applied to a copy, the `model` testbench at tt (`signoff sim signoff/hilwatt.toml model --corner tt`) gave a model PCE at -10 dBm into 33 kohm of 29.50 % instead of 42.09 %, with the transistors at 30.34 % instead of 43.46 %.
 
@@ -91,11 +91,15 @@ The macro holds no synthesised logic. Its power-good and clamp gates are transis
 
 ## Layout
 
-The rectifier stage, the shunt device and the limiter OTA are drawn in Magic from the kit's device generators (`layout/rect_stage.tcl`, `layout/shunt.tcl`, `layout/lim_ota.tcl`), and each passes DRC and netgen LVS in its own sign-off configuration. Every testbench that holds them simulates their extracted netlists, and the other blocks are still schematics with estimated wire loads. The stage's deep n-well and p-well junctions, which Magic does not extract, stay in the rectifier parent with the drawn areas. The document "Layout" gives the parasitics of every drawn net.
+The rectifier stage, the shunt device and the limiter's OTA, divider and clamp are drawn in Magic from the kit's device generators (a script each in `layout/`), and each passes DRC and netgen LVS in its own sign-off configuration. Every testbench that holds them simulates their extracted netlists. The power-good divider and monitor and the bias are still schematics with estimated wire loads. The stage's deep n-well and p-well junctions, which Magic does not extract, stay in the rectifier parent with the drawn areas. The document "Layout" gives the parasitics of every drawn net and the matching of each block.
 
-| Rectifier stage (71.5 by 51.1 um) | Shunt (21.8 by 7.0 um) |
+| Rectifier stage (71.5 by 51.1 um) | Shunt (21.8 by 7.0 um) | Limiter divider (58.9 by 38.7 um) |
+| --- | --- | --- |
+| ![rectifier stage](doc/pictures/rect_stage.png) | ![shunt](doc/pictures/shunt.png) | ![limiter divider](doc/pictures/lim_div.png) |
+
+| Limiter OTA (192.1 by 51.5 um) | Limiter clamp (266.5 by 94.3 um) |
 | --- | --- |
-| ![rectifier stage](doc/pictures/rect_stage.png) | ![shunt](doc/pictures/shunt.png) |
+| ![limiter OTA](doc/pictures/lim_ota.png) | ![limiter clamp](doc/pictures/lim_clamp.png) |
 
 ## Getting started
 
