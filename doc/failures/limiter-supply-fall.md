@@ -39,4 +39,4 @@ The clamp on S costs catch speed, because its source junction and overlap load S
 
 The short testbenches on the mended circuit (`signoff sim signoff/hilwatt.toml leak iq loop limiter_dc limreg start --corner tt,ss_cold,ff_hot --samples 0 -j 2`, extracted shunt) meet every row. The loop's phase margin is 58.50, 69.67 and 49.61 deg (59.09, 70.24 and 50.20 deg before), because the device on G adds to the gate's capacitance. The leakage at 85 C is 101.31 nA at ff_hot (100.6 nA before), the quiescent current at 1.0 V is 1.1443 uA at tt, the knee current is 1.7105 nA at ff_hot and the full-load VOUT 1.2353 V at ss_cold.
 
-Note that the wake testbench's `awake` is 0 at every corner both before and after the fix. The returns after the sag to 0.1 V, and at tt and ss_cold after the sag to 0.5 V, are not in the band with PG high over their last 2 us.
+These runs were made when the returns lasted 2.5 us and the wake testbench already judged their last 2 us, so its `awake` was 0 at every corner both before and after the fix: the returns after the sag to 0.1 V, and at tt and ss_cold after the sag to 0.5 V, were still rising through the band at the start of that span. The returns now last 3.2 us, and they run as the testbench `wake_sag`.
