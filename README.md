@@ -147,6 +147,10 @@ make test
 | `model` | block simulations of the stage, its wells and the limiter, monitor and bias at the corner, the model at -14 and -10 dBm into 33 kohm, and the rf testbench at the same two points | `pce_err_pp`, with the model's and the transistors' PCE and VOUT |
 | `stage_leak` (stage configuration) | one extracted stage at 0.4 V, RF pins at ground, resolved start, 85 C | `ileak_na` |
 | `shunt_iv` (shunt configuration) | the extracted shunt with D at 1.23 V and the gate at 0.8117 V | `id_ma` |
+| `ota_gain` (OTA configuration) | the extracted OTA fed from a kit resistor, INP swept through the reference, gain read at OUT = 0.45 V | `gain_at_knee`, `offset_mv` |
+| `div_ratio` (divider configuration) | the extracted divider at VDD = 1.23 V, every chain node checked within the rails | `ratio` |
+| `clamp_hold` (clamp configuration) | the extracted clamp with G held at 0.3 V, IB at 0 V and VDD at 1.2 V, the current into G | `ihold_ua` |
+| `ota_boost` | the OTA's boost comparator on TAP ramped 35 mV up and back over 2 ms, a design aid | `on_mv`, `off_mv`, `hyst_mv` (no row) |
 
 `vpair_max_v` is the largest voltage between any two terminals of any kit device of the macro over the measured window. The RF testbenches take their device list from the netlists that signoff hands them.
 
