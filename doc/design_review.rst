@@ -230,3 +230,39 @@ The fourth review read the landed limiter, its testbenches and the drawn stage. 
      - low
      - Estimated loads for three stages side by side at a 75 um pitch, with the RF bus on metal 4: 15.9 fF on RFP, 14.6 fF on RFN, 3.8 fF across them and 5.2 fF on V1 and V2. The match was tuned again on them (97.34 nH, 137 fF).
      - ``rf`` at -10 dBm into 33 kohm at tt: 43.48 % with the mends alone, 42.53 % with the wire loads on the old match and 43.30 % after tuning again.
+
+The slow wake was recorded again with ``make weak-wake`` after the mends of L2, E4 and E7 (the macro behind the antenna and match at -14 dBm with 3 uA, from an empty store, 100 us at every corner, with the extracted stage, shunt and limiter OTA and the other blocks from their schematics). The run took 73 minutes on three cores while other runs shared the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - OK rises
+     - PG rises
+     - Peak VOUT
+     - Time above 1.26 V
+     - In the band from
+     - VOUT at 100 us
+   * - tt
+     - once, 10.25 us
+     - once, 11.47 us
+     - 1.2946 V
+     - 1.07 us
+     - 15.77 us
+     - 1.2275 V
+   * - ss_cold
+     - once, 23.43 us
+     - once, 25.19 us
+     - 1.3273 V
+     - 5.00 us
+     - 33.03 us
+     - 1.2278 V
+   * - ff_hot
+     - once, 6.07 us
+     - once, 9.37 us
+     - 1.2265 V
+     - 0 us
+     - 10.85 us
+     - 1.2264 V
+
+Against the third review's record, the peak is 8 mV higher at tt, 7 mV higher at ss_cold and 15 mV lower at ff_hot, and the time above the band is shorter at ss_cold (5.00 against 5.55 us). The E7 row stays on the pending list with these figures.
