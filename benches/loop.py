@@ -19,7 +19,6 @@ STEPPED = ["60 uA", "full load"]
 HOLDS = (1.15, 1.22)
 SETTLE_SHARE = 0.01
 TRIAL_CYCLES, TRIAL_POINTS = 200, 30
-BALANCE_STEP = 0.5e-3
 DIVIDER = 20 / 41
 
 # Load step of 5 uA with 1 ns edges, after a settling span, each level held for STEP_SPAN
@@ -191,20 +190,10 @@ def main():
         # Hold the store at the loop's balance, so that every node starts settled, then step the load
         # The divider's tap settles with a time constant near 3 us after a fast move of the store, so
         # the run must not start off the balance.
-        # With RF the limiter's balance lies a little off the Norton equivalent's, so the hold moves once
-        # by the held store's current over the limiter's and the rectifier's conductance.
         held = store.measure(vout, allowed)
         if held is None:
             raise harvest.BenchError(f"point {label}: the trial at the balance, {vout:.5f} V, has not settled")
-        print(f"point {label}: the store held at {vout:.5f} V takes {held['surplus'] * 1e6:+.3f} uA", file=sys.stderr, flush=True)
-        low, high = store.demand([vout - BALANCE_STEP, vout + BALANCE_STEP])
-        conductance = (high - low) / (2 * BALANCE_STEP) + 1 / ohms
-        if abs(held["surplus"]) > allowed and conductance > 0:
-            vout += held["surplus"] / conductance
-            held = store.measure(vout, allowed)
-            if held is None:
-                raise harvest.BenchError(f"point {label}: the trial at {vout:.5f} V has not settled")
-            print(f"point {label}: the store held at {vout:.5f} V takes {held['surplus'] * 1e6:+.3f} uA", file=sys.stderr, flush=True)
+        print(f"point {label}: the store held at the balance takes {held['surplus'] * 1e6:+.3f} uA", file=sys.stderr, flush=True)
         levels = dict(held["means"], vout=vout)
         stop = SETTLE_SPAN + 2 * STEP_SPAN
         netlist, analysis = harvest.macro_deck(f"load step at {label}", point_header, levels, [".save v(vout) v(pg)"], stop,
