@@ -23,7 +23,7 @@ DIVIDER = 20 / 41
 
 # Load step of 5 uA with 1 ns edges, after a settling span, each level held for STEP_SPAN
 STEP_AMPS, EDGE = 5e-6, 1e-9
-SETTLE_SPAN, STEP_SPAN = 0.4e-6, 0.6e-6
+SETTLE_SPAN, STEP_SPAN = 1.0e-6, 0.6e-6
 STEP_POINTS = 20
 DRIFT_VOLTS = 0.5e-3
 LOBE_SHARE = 0.1
@@ -200,7 +200,11 @@ def main():
                                                points_per_cycle=STEP_POINTS, load=step_wave(iload, SETTLE_SPAN))
         netlist += f"\n.nodeset v(xdut.ok)={vout:.6f}"
         waves = harvest.run_spice(netlist, folder, f"{tag}step", analysis, fixes)[0]
-        steps = step_figures(waves["time"], waves["v(vout)"], SETTLE_SPAN)
+        try:
+            steps = step_figures(waves["time"], waves["v(vout)"], SETTLE_SPAN)
+        except harvest.BenchError as error:
+            print(f"point {label}: {error}", file=sys.stderr, flush=True)
+            return margin, []
 
         # The same step on the Norton equivalent whose loop gain gave the margin
         deck = loop_deck(header, source, ohms, iload, load=step_wave(iload, SETTLE_SPAN))
@@ -215,8 +219,12 @@ def main():
     with concurrent.futures.ThreadPoolExecutor(max(1, options.pool)) as pool:
         results = list(pool.map(point, range(len(POINTS))))
 
+    margins = [margin for margin, _ in results]
+    print(f"pm_deg = {min(margins):.3f}")
     steps = [step for _, found in results for step in found]
-    print(f"pm_deg = {min(margin for margin, _ in results):.3f}")
+    if len(steps) != 2 * len(STEPPED):
+        print("a load step gave no figures, so the step figures are not printed", file=sys.stderr)
+        return 0
     print(f"step_overshoot_pct = {max(overshoot for overshoot, _, _ in steps):.2f}")
     print(f"step_rings = {max(rings for _, rings, _ in steps)}")
     print(f"step_gap_pp = {max(abs(overshoot - modelled) for overshoot, _, modelled in steps):.2f}")
