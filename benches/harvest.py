@@ -512,6 +512,25 @@ def match_parts(path=ROOT / "benches" / "match.spice"):
     return found["LMATCHP"] + found["LMATCHN"], found["RCOILP"], found["CMATCH"]
 
 
+def rf_wire_farads(path=ROOT / "top" / "rectifier.spice"):
+    """Differential capacitance of the rectifier parent's RF bus wire loads: the load across the pins
+    and the two loads to VSS in series."""
+    units = {"f": 1e-15, "p": 1e-12}
+    found = {}
+    for line in Path(path).read_text().splitlines():
+        parts = line.split()
+        if len(parts) == 4 and parts[0].upper() in ("CWIRE_RFP", "CWIRE_RFN", "CWIRE_RF"):
+            value = re.fullmatch(r"([0-9.eE+-]+)([fp])", parts[3], re.I)
+            if not value:
+                raise BenchError(f"cannot read {parts[0]} = {parts[3]} in {path}")
+            found[parts[0].upper()] = float(value.group(1)) * units[value.group(2).lower()]
+    missing = {"CWIRE_RFP", "CWIRE_RFN", "CWIRE_RF"} - set(found)
+    if missing:
+        raise BenchError(f"{path} has no {', '.join(sorted(missing))}")
+    legs = found["CWIRE_RFP"] * found["CWIRE_RFN"] / (found["CWIRE_RFP"] + found["CWIRE_RFN"])
+    return found["CWIRE_RF"] + legs
+
+
 def fundamental(time, wave, start, stop, frequency):
     """Phasor of a wave's component at the frequency over a window of whole cycles, as c - js."""
     times, values = window(time, wave, start, stop)

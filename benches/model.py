@@ -255,7 +255,9 @@ def extract(folder, header, netlist_text, pool):
 
     threshold = fit_threshold(cases, ordered, rest_current, division)
     conductance, loss, susceptance = switch_tables(cases, ordered, rest_current, division, threshold)
+    # The parent's RF bus wire loads sit across the pins beside the match's shunt capacitor
     inductance, coil_ohms, shunt = harvest.match_parts()
+    shunt += harvest.rf_wire_farads()
     return {
         "frequency_hz": harvest.FREQUENCY,
         "store_f": harvest.STORE,

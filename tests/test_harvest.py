@@ -387,3 +387,22 @@ def test_match_parts_are_read(tmp_path):
     broken.write_text("LMATCHP A B 48n\nLMATCHN A B 4x8n\nRCOILP B C 7\nCMATCH C D 140f\n")
     with pytest.raises(harvest.BenchError):
         harvest.match_parts(broken)
+
+
+def test_rf_wire_capacitance_known_answer(tmp_path):
+    print("rf wire: 10 fF and 10 fF to VSS, 3 fF across, gives 8 fF")
+    path = tmp_path / "rectifier.spice"
+    path.write_text("CWIRE_RFP RFP VSS 10f\nCWIRE_RFN RFN VSS 10f\nCWIRE_RF RFP RFN 3f\n")
+    assert harvest.rf_wire_farads(path) == pytest.approx(8e-15)
+    path.write_text("CWIRE_RFP RFP VSS 20f\nCWIRE_RFN RFN VSS 5f\nCWIRE_RF RFP RFN 0.001p\n")
+    assert harvest.rf_wire_farads(path) == pytest.approx(5e-15)
+
+
+def test_rf_wire_capacitance_missing_or_garbled_fails(tmp_path):
+    path = tmp_path / "rectifier.spice"
+    path.write_text("CWIRE_RFP RFP VSS 10f\nCWIRE_RF RFP RFN 3f\n")
+    with pytest.raises(harvest.BenchError, match="CWIRE_RFN"):
+        harvest.rf_wire_farads(path)
+    path.write_text("CWIRE_RFP RFP VSS ten\nCWIRE_RFN RFN VSS 10f\nCWIRE_RF RFP RFN 3f\n")
+    with pytest.raises(harvest.BenchError, match="cannot read"):
+        harvest.rf_wire_farads(path)
