@@ -91,7 +91,7 @@ The macro holds no synthesised logic. Its power-good and clamp gates are transis
 
 ## Layout
 
-The rectifier stage, the shunt device and the limiter's OTA, divider and clamp are drawn in Magic from the kit's device generators (a script each in `layout/`), and each passes DRC and netgen LVS in its own sign-off configuration. Every testbench that holds them simulates their extracted netlists. The power-good divider and monitor and the bias are still schematics with estimated wire loads. The stage's deep n-well and p-well junctions, which Magic does not extract, stay in the rectifier parent with the drawn areas. The document "Layout" gives the parasitics of every drawn net and the matching of each block.
+The rectifier stage, the shunt device and the limiter's OTA, divider and clamp are drawn in Magic from the kit's device generators (a script each in `layout/`), and each passes DRC and netgen LVS in its own sign-off configuration. Every testbench that holds the stage, the shunt, the OTA and the clamp simulates their extracted netlists. The limiter divider is simulated from its schematic in the macro's testbenches, because with its extracted chain the tap recovers too slowly after a wake (the open item `lim_div-in-macro` in `signoff/pending`). The power-good divider and monitor and the bias are still schematics with estimated wire loads. The stage's deep n-well and p-well junctions, which Magic does not extract, stay in the rectifier parent with the drawn areas. The document "Layout" gives the parasitics of every drawn net and the matching of each block.
 
 | Rectifier stage (71.5 by 51.1 um) | Shunt (21.8 by 7.0 um) | Limiter divider (58.9 by 38.7 um) |
 | --- | --- | --- |
