@@ -285,6 +285,7 @@ def save_lines(devices, extra=()):
 
 TRIAL_CYCLES, AVERAGED, EXTEND_CYCLES, EXTENSIONS = 300, 100, 600, 4
 SCALED_RANGE = 1.5
+SETTLE_SHARE = 1e-3
 
 
 class HeldStore:
@@ -337,8 +338,11 @@ class HeldStore:
 
     def measure(self, precharge, allowed):
         """Hold the store at the precharge until the mean current it takes over the last cycles agrees with
-        the cycles before within allowed amperes, continuing from the window means of the run before.
-        Returns the trial, or None where it does not settle."""
+        the cycles before within allowed amperes and a thousandth of that current, continuing from the
+        window means of the run before. Returns the trial, or None where it does not settle.
+
+        A trial far above the balance, where the shunt takes milliamps, settles only to a share of its
+        own current, while a trial near the balance is held to the allowed current alone."""
         number = len(self.trials) + 1
         levels = self.start_levels(precharge)
         for segment in range(EXTENSIONS + 1):
@@ -354,7 +358,7 @@ class HeldStore:
             print(f"{self.prefix}trial {number}.{segment}: store held at {precharge:.9f} V takes {current:+.4g} A "
                   f"(the cycles before {earlier:+.4g} A)", file=sys.stderr, flush=True)
             levels = self.window_means(waves, stop)
-            if abs(current - earlier) <= allowed:
+            if abs(current - earlier) <= allowed + SETTLE_SHARE * abs(current):
                 break
         else:
             return None
