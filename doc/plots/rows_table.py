@@ -17,7 +17,7 @@ SOURCES = {
     "pce": MACRO, "pce_stretch": MACRO, "weak_vout": MACRO, "weak_pg": MACRO, "regulation": MACRO, "stress": MACRO,
     "function_tt": MACRO, "function": MACRO, "wake_stress": MACRO, "leakage": MACRO, "leakage_mismatch": MACRO,
     "pg_dropout": MACRO, "loop_stability": MACRO, "limiter_load_mismatch": MACRO, "boost_settled": MACRO,
-    "loadstep_agreement": MACRO, "loadstep_rings": MACRO, "sag_wake": MACRO, "sag_stress": MACRO,
+    "loadstep_rings": MACRO, "sag_wake": MACRO, "sag_stress": MACRO,
     "limiter_excursion": MACRO, "sag_excursion": MACRO,
     "iq": "extracted shunt, limiter OTA and clamp, other blocks schematic",
     "limiter_knee": LIMITER, "limiter_knee_mismatch": LIMITER, "limiter_full_load": LIMITER,
