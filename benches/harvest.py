@@ -131,7 +131,9 @@ def run_spice(netlist, folder, name, analysis, alters=(), minutes=40, write=True
     """Run a netlist in batch mode with one analysis and return the raw file's vectors (or None) and the log."""
     folder = Path(folder)
     path, raw, log = folder / f"{name}.sp", folder / f"{name}.raw", folder / f"{name}.log"
-    control = [".control", "set filetype=binary", *alters, analysis, *([f"write {raw.name}"] if write else []), ".endc", ".end", ""]
+    # One thread a run: the bench's pool and signoff's workers share the cores, and a second
+    # thread doubled the CPU time of the macro's runs for no gain in speed.
+    control = [".control", "set filetype=binary", "set num_threads=1", *alters, analysis, *([f"write {raw.name}"] if write else []), ".endc", ".end", ""]
     path.write_text(netlist + "\n" + "\n".join(control))
     raw.unlink(missing_ok=True)
     with open(log, "w") as stream:
