@@ -229,6 +229,25 @@ def average(time, wave, start, stop):
     return float(np.trapezoid(values, times) / (stop - start))
 
 
+def point_average(time, wave, start, stop):
+    """Mean of a wave over the simulation points from the first at or after start to the last at or
+    before stop.
+
+    A held store's current alternates by hundreds of microamps from one time point to the next,
+    the trapezoidal rule's ringing on the capacitance across the source. Over whole steps the
+    ringing sums to the capacitor's charge change, which is nil, but an edge interpolated inside
+    a step leaves up to half a step of it in the mean (30 nA over 100 cycles, at -14 dBm)."""
+    time, wave = np.asarray(time, dtype=float), np.asarray(wave, dtype=float)
+    if len(time) != len(wave) or not np.all(np.isfinite(wave)) or np.any(np.diff(time) <= 0):
+        raise BenchError("a wave to average needs finite samples on rising times")
+    slack = 1e-9 * (time[-1] - time[0])
+    inside = np.flatnonzero((time >= start - slack) & (time <= stop + slack))
+    if len(inside) < 2 or stop <= start:
+        raise BenchError(f"fewer than two points lie between {start:g} and {stop:g} s")
+    first, last = inside[0], inside[-1] + 1
+    return float(np.trapezoid(wave[first:last], time[first:last]) / (time[last - 1] - time[first]))
+
+
 def delivered_watts(time, vout, start, stop, rload, iload, store=STORE):
     """Mean power into the load plus the store's energy change, over the window."""
     times, volts = window(time, vout, start, stop)
@@ -355,8 +374,8 @@ class HeldStore:
             netlist += f"\n.nodeset v(xdut.ok)={precharge:.6f}"
             waves, _ = run_spice(netlist, self.folder, f"{self.prefix}trial{number}_{segment}", analysis, self.fixes)
             check_start(waves, max(precharge, self.reference))
-            earlier = average(waves["time"], waves["i(vhold)"], stop - 2 * AVERAGED * self.period, stop - AVERAGED * self.period)
-            current = average(waves["time"], waves["i(vhold)"], stop - AVERAGED * self.period, stop)
+            earlier = point_average(waves["time"], waves["i(vhold)"], stop - 2 * AVERAGED * self.period, stop - AVERAGED * self.period)
+            current = point_average(waves["time"], waves["i(vhold)"], stop - AVERAGED * self.period, stop)
             print(f"{self.prefix}trial {number}.{segment}: store held at {precharge:.9f} V takes {current:+.4g} A "
                   f"(the cycles before {earlier:+.4g} A)", file=sys.stderr, flush=True)
             levels = self.window_means(waves, stop)

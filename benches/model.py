@@ -110,8 +110,8 @@ def stage_readings(waves, cases):
     stop = time[-1]
     readings = []
     for index, (amplitude, _) in enumerate(cases):
-        current = harvest.average(time, waves[f"i(vh{index})"], stop - AVERAGED * period, stop)
-        before = harvest.average(time, waves[f"i(vh{index})"], stop - 2 * AVERAGED * period, stop - AVERAGED * period)
+        current = harvest.point_average(time, waves[f"i(vh{index})"], stop - AVERAGED * period, stop)
+        before = harvest.point_average(time, waves[f"i(vh{index})"], stop - 2 * AVERAGED * period, stop - AVERAGED * period)
         pins = (waves[f"i(vn{index})"] - waves[f"i(vp{index})"]) / 2
         phasor = harvest.fundamental(time, pins, stop - AVERAGED * period, stop, harvest.FREQUENCY)
         admittance = phasor / (-1j * amplitude)

@@ -19,9 +19,11 @@ AVERAGED = 100
 SETTLED_SPAN = 2e-6
 LIMITER = "xdut.xlim"
 CASES = ["empty", "rest", *(f"sag{level}" for level in SAG_VOLTS)]
-WAKE_CASES = ["empty", "rest"]
-POINTS_PER_CYCLE = 30
-RECORD_POINTS = 20
+WAKE_CASES = ["empty"]
+
+# 20 points a carrier cycle, as the rf testbench's free run takes, because at 30 the wake from empty
+# ran near the sign-off's 30-minute limit on a full machine
+POINTS_PER_CYCLE = 20
 
 
 def final_level(waves):
@@ -114,7 +116,8 @@ def main():
     parser.add_argument("--pool", type=int, default=1, help="simulations at a time")
     parser.add_argument("--cases", type=cases_of, default=WAKE_CASES,
                         help=f"comma-separated cases to run, of {','.join(CASES)} (default: {','.join(WAKE_CASES)})")
-    parser.add_argument("--sag", action="store_true", help="run only the sag to the testbench's sag_volts and the return")
+    parser.add_argument("--sag", action="store_true",
+                        help="run only the sag to the testbench's sag_volts and the return, or at 1.2 V the return onto rest")
     options = parser.parse_args()
     iload = harvest.parameter("iload")
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -151,16 +154,14 @@ def main():
         return 0
 
     # Record a slow wake from empty: overshoot, settling into the band, and the flags' rising edges
-    # It takes 20 points a cycle, as the rf testbench's free run does, because a 100 us record at
-    # 30 points took over 30 minutes at tt.
     if options.record:
         saved = [".save v(vout) v(pg) v(xdut.ok)"]
         if options.start is None:
             deck = harvest.macro_deck("record from empty", header, {}, saved, options.record, uic=True,
-                                      points_per_cycle=RECORD_POINTS)
+                                      points_per_cycle=POINTS_PER_CYCLE)
         else:
             deck = harvest.macro_deck(f"record from {options.start} V", header, harvest.stage_levels(options.start, resolved=False),
-                                      saved, options.record, points_per_cycle=RECORD_POINTS)
+                                      saved, options.record, points_per_cycle=POINTS_PER_CYCLE)
             deck = (deck[0] + f"\n.nodeset v(xdut.ok)={options.start:.6f}", deck[1])
         waves = harvest.run_spice(deck[0], folder, "record", deck[1], fixes, minutes=170)[0]
         return record(waves)
@@ -191,7 +192,11 @@ def main():
         return awake, worst, max(past, returned)
 
     runs = {"empty": empty, "rest": rest, **{f"sag{level}": functools.partial(sag, level) for level in SAG_VOLTS}}
-    chosen = [functools.partial(sag, harvest.parameter("sag_volts"))] if options.sag else [runs[case] for case in options.cases]
+    if options.sag:
+        level = harvest.parameter("sag_volts")
+        chosen = [rest if level == REST_VOLTS else functools.partial(sag, level)]
+    else:
+        chosen = [runs[case] for case in options.cases]
     with concurrent.futures.ThreadPoolExecutor(max(1, options.pool)) as pool:
         cases = [pool.submit(run) for run in chosen]
         results = [case.result() for case in cases]

@@ -406,3 +406,37 @@ def test_rf_wire_capacitance_missing_or_garbled_fails(tmp_path):
     path.write_text("CWIRE_RFP RFP VSS ten\nCWIRE_RFN RFN VSS 10f\nCWIRE_RF RFP RFN 3f\n")
     with pytest.raises(harvest.BenchError, match="cannot read"):
         harvest.rf_wire_farads(path)
+
+
+def ringing_wave(steps=400, level=40e-9, swing=660e-6):
+    """A held store's current: a small mean under a point-to-point alternation, on a grid of steps."""
+    time = np.arange(steps + 1) * 1e-12
+    return time, level + swing * (-1.0) ** np.arange(steps + 1)
+
+
+def test_point_average_keeps_the_mean_under_ringing():
+    time, wave = ringing_wave()
+    assert harvest.point_average(time, wave, time[0], time[-1]) == pytest.approx(40e-9, abs=1e-9)
+    assert harvest.point_average(time, wave, 100.5e-12, 300.5e-12) == pytest.approx(40e-9, abs=1e-9)
+
+
+def test_interpolated_edges_leak_ringing_that_point_average_does_not():
+    time, wave = ringing_wave()
+    assert abs(harvest.average(time, wave, 100.5e-12, 301.5e-12) - 40e-9) > 100e-9
+    assert harvest.point_average(time, wave, 100.5e-12, 301.5e-12) == pytest.approx(40e-9, abs=1e-9)
+
+
+def test_point_average_known_answer_and_sign():
+    time = np.linspace(0, 1, 11)
+    assert harvest.point_average(time, 2 * time, 0, 1) == pytest.approx(1.0)
+    assert harvest.point_average(time, -2 * time, 0.5, 1) == pytest.approx(-1.5)
+
+
+def test_point_average_refuses_garbled_input():
+    time = np.linspace(0, 1, 11)
+    with pytest.raises(harvest.BenchError):
+        harvest.point_average(time, np.full(10, 1.0), 0, 1)
+    with pytest.raises(harvest.BenchError):
+        harvest.point_average(time, np.where(time > 0.5, np.nan, 1.0), 0, 1)
+    with pytest.raises(harvest.BenchError):
+        harvest.point_average(time, np.ones(11), 0.31, 0.39)
