@@ -132,8 +132,8 @@ make test
 | Testbench | What it runs | Figures |
 | --- | --- | --- |
 | `rf` | the macro behind the antenna and match. Each trial holds VOUT at a precharge through a bench source and reads the source's mean current over the last 100 of 300 RF cycles, which is the current a free store would take there. A trial continues from its own window means until its last two 100-cycle windows agree within 1 % of the load current, or prints nothing. The first trial starts V1 and V2 at thirds, and later ones start from the nearest settled trial, scaled. The search brackets the balance against the current that load, limiter, monitor and bias draw with RF off (from operating points), stops below 1 % of the load current within six trials, and prints nothing otherwise, saying so where the store loses current even at 0.05 V. PCE counts the held store's current as its energy change. `--carrier` sets the RF frequency, and `--impedance` also prints the chip's input impedance and the match's resonance. | `pce_pct`, `vout_v`, `pg_high`, `vpair_max_v` |
-| `wake` | the macro at 0 dBm and 20 uA: 10 us from an empty store, and RF returning onto a store resting at 1.2 V for 3.2 us. A run is awake when every cycle mean of VOUT over its last 2 us lies within 1.14 to 1.26 V and PG is high throughout them. The excursion is the farthest that any node of the limiter goes above VOUT or below VSS. | `awake`, `vpair_max_v`, `limiter_excursion_v` |
-| `wake_sag` | the same macro, its store resting at 1.2 V, sagging with RF off under the 20 uA load to `sag_volts` (0.1, 0.5 and 0.9 V, a run each), then RF returning for 3.2 us. The return is judged as in `wake`, and the excursion is read over the sag and the return. | `awake`, `vpair_max_v`, `limiter_excursion_v` |
+| `wake` | the macro at 0 dBm and 20 uA, 10 us from an empty store at 20 points a carrier cycle. A run is awake when every cycle mean of VOUT over its last 2 us lies within 1.14 to 1.26 V and PG is high throughout them. The excursion is the farthest that any node of the limiter goes above VOUT or below VSS. | `awake`, `vpair_max_v`, `limiter_excursion_v` |
+| `wake_sag` | the same macro, its store resting at 1.2 V, sagging with RF off under the 20 uA load to `sag_volts` (0.1, 0.5 and 0.9 V, a run each), then RF returning for 3.2 us. At `sag_volts` 1.2 V RF returns onto the resting store with no sag. The return is judged as in `wake`, and the excursion is read over the sag and the return. | `awake`, `vpair_max_v`, `limiter_excursion_v` |
 | `leak` | chain, shunt and clamp from a 1.2 V store with RF off, every stage started resolved, after a 50 us settling transient | `ileak_na` |
 | `iq` | limiter, monitor and bias at VOUT = 1.0 V, from a transient | `iq_ua` |
 | `pg` | bias, divider and monitor on a slow VOUT ramp up and down, PG loading a kit inverter | `vrise_v`, `hyst_mv` |
