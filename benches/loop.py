@@ -152,6 +152,8 @@ def step_figures(time, vout, start):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--pool", type=int, default=1, help="simulations at a time")
+    parser.add_argument("--step", action="store_true",
+                        help="run only the load step at the testbench's prf_dbm, on the macro and on the Norton equivalent")
     options = parser.parse_args()
     reference = harvest.parameter("vref")
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -160,12 +162,12 @@ def main():
     saves = harvest.save_lines(devices, ["vout", "pg"])
     fixes = harvest.diode_fixes(devices)
 
-    def point(index):
+    def point(index, stepped=False):
         label, prf_dbm, iload = POINTS[index]
         tag = f"p{index + 1}_"
         point_header = f"{header}\n.param prf_dbm={prf_dbm:g} iload={iload:.6g} rload=1e12"
         store = harvest.HeldStore(point_header, fixes, saves, folder, reference, prefix=tag, cycles=TRIAL_CYCLES,
-                                  points_per_cycle=TRIAL_POINTS)
+                                  points_per_cycle=TRIAL_POINTS, extend_cycles=TRIAL_CYCLES)
 
         # Rectifier's output from two held stores below the knee
         allowed = SETTLE_SHARE * (iload + 1e-6)
@@ -184,7 +186,7 @@ def main():
         print(summary, file=sys.stderr, flush=True)
         if ok < 0.9 * vout or pg < 0.9 * vout or abs(tap - vout * DIVIDER) > 5e-3:
             raise harvest.BenchError(f"point {label}: bias flag ({ok:.3f} V) or PG ({pg:.3f} V) low, or divider off ({tap:.4f} V)")
-        if label not in STEPPED:
+        if not stepped:
             return margin, []
 
         # Hold the store at the loop's balance, so that every node starts settled, then step the load
@@ -216,18 +218,25 @@ def main():
                   f"{rings} rings (on the Norton equivalent {model_overshoot:.1f} %, {model_rings} rings)", file=sys.stderr, flush=True)
         return margin, [(overshoot, rings, model[1]) for (_, overshoot, rings), model in zip(steps, modelled)]
 
-    with concurrent.futures.ThreadPoolExecutor(max(1, options.pool)) as pool:
-        results = list(pool.map(point, range(len(POINTS))))
-
-    margins = [margin for margin, _ in results]
-    print(f"pm_deg = {min(margins):.3f}")
-    steps = [step for _, found in results for step in found]
-    if len(steps) != 2 * len(STEPPED):
-        print("a load step gave no figures, so the step figures are not printed", file=sys.stderr)
+    # Load step at one point
+    if options.step:
+        prf_dbm = harvest.parameter("prf_dbm")
+        chosen = [index for index, (label, power, _) in enumerate(POINTS) if label in STEPPED and power == prf_dbm]
+        if len(chosen) != 1:
+            raise harvest.BenchError(f"no load step is run at {prf_dbm:g} dBm")
+        steps = point(chosen[0], stepped=True)[1]
+        if len(steps) != 2:
+            print("the load step gave no figures, so none are printed", file=sys.stderr)
+            return 0
+        print(f"step_overshoot_pct = {max(overshoot for overshoot, _, _ in steps):.2f}")
+        print(f"step_rings = {max(rings for _, rings, _ in steps)}")
+        print(f"step_gap_pp = {max(abs(overshoot - modelled) for overshoot, _, modelled in steps):.2f}")
         return 0
-    print(f"step_overshoot_pct = {max(overshoot for overshoot, _, _ in steps):.2f}")
-    print(f"step_rings = {max(rings for _, rings, _ in steps)}")
-    print(f"step_gap_pp = {max(abs(overshoot - modelled) for overshoot, _, modelled in steps):.2f}")
+
+    # Margins at every point
+    with concurrent.futures.ThreadPoolExecutor(max(1, options.pool)) as pool:
+        margins = [margin for margin, _ in pool.map(point, range(len(POINTS)))]
+    print(f"pm_deg = {min(margins):.3f}")
     return 0
 
 

@@ -137,7 +137,8 @@ make test
 | `leak` | chain, shunt and clamp from a 1.2 V store with RF off, every stage started resolved, after a 50 us settling transient | `ileak_na` |
 | `iq` | limiter, monitor and bias at VOUT = 1.0 V, from a transient | `iq_ua` |
 | `pg` | bias, divider and monitor on a slow VOUT ramp up and down, PG loading a kit inverter | `vrise_v`, `hyst_mv` |
-| `loop` | the rectifier's output at each loop point (-14 dBm with 3 uA, -6 and 0 dBm with 20 uA) from two held-store trials at 1.15 and 1.22 V, the limiter, bias and monitor on that Norton equivalent with the loop broken at the shunt gate for double injection, and at -6 and 0 dBm a 20 to 25 uA load step and back with 1 ns edges on the macro with RF, started from a store held at the loop's balance. The steps are read from VOUT's cycle means against the level before them. | `pm_deg`, `step_overshoot_pct`, `step_rings`, `step_gap_pp` |
+| `loop` | the rectifier's output at each loop point (-14 dBm with 3 uA, -6 and 0 dBm with 20 uA) from two held-store trials at 1.15 and 1.22 V, and the limiter, bias and monitor on that Norton equivalent with the loop broken at the shunt gate for double injection | `pm_deg` |
+| `loadstep` | at `prf_dbm` -6 or 0 dBm with 20 uA, the same Norton equivalent, then a 20 to 25 uA load step and back with 1 ns edges on the macro with RF, started from a store held at the loop's balance, and the same step on the Norton equivalent. The steps are read from VOUT's cycle means against the level before them. | `step_overshoot_pct`, `step_rings`, `step_gap_pp` |
 | `start` | the bias on 1 us and 1 ms ramps from zero and after sags to 0.1 to 0.9 V, and on 20 and 100 us ramps from zero with 5 mV of 2 MHz ripple | `ibias_ratio`, `ok_edges` |
 | `limiter_dc` | the limiter's DC sweep from 1.15 to 1.27 V: its knee and its full-load point | `ishunt_120_na`, `vout_full_v` |
 | `limreg` | the macro at 0 dBm with 20 uA: the rectifier's current from a store held at 1.225 V meets the limiter's own current from operating points on a 2.5 mV grid, and the boost current is read at that balance | `vout_v`, `boost_on_ua` |
