@@ -167,7 +167,7 @@ def main():
         tag = f"p{index + 1}_"
         point_header = f"{header}\n.param prf_dbm={prf_dbm:g} iload={iload:.6g} rload=1e12"
         store = harvest.HeldStore(point_header, fixes, saves, folder, reference, prefix=tag, cycles=TRIAL_CYCLES,
-                                  points_per_cycle=TRIAL_POINTS, extend_cycles=TRIAL_CYCLES)
+                                  points_per_cycle=TRIAL_POINTS)
 
         # Rectifier's output from two held stores below the knee
         allowed = SETTLE_SHARE * (iload + 1e-6)
