@@ -314,9 +314,9 @@ class HeldStore:
     limiter, monitor and bias draw there with RF off."""
 
     def __init__(self, header, fixes, saves, folder, reference, carrier=FREQUENCY, rf_on=1, prefix="",
-                 cycles=TRIAL_CYCLES, points_per_cycle=40, extend_cycles=EXTEND_CYCLES):
+                 cycles=TRIAL_CYCLES, points_per_cycle=40):
         self.header, self.fixes, self.folder = header, fixes, Path(folder)
-        self.cycles, self.points_per_cycle, self.extend_cycles = cycles, points_per_cycle, extend_cycles
+        self.cycles, self.points_per_cycle = cycles, points_per_cycle
         self.saves = [*saves, ".save i(vhold)"]
         self.reference, self.carrier, self.rf_on, self.prefix = reference, carrier, rf_on, prefix
         self.period = 1 / carrier
@@ -367,7 +367,7 @@ class HeldStore:
         number = len(self.trials) + 1
         levels = self.start_levels(precharge)
         for segment in range(EXTENSIONS + 1):
-            cycles = self.cycles if segment == 0 else self.extend_cycles
+            cycles = self.cycles if segment == 0 else EXTEND_CYCLES
             stop = cycles * self.period
             netlist, analysis = macro_deck("rf trial", self.header, levels, self.saves, stop, rf_on=self.rf_on,
                                            hold=precharge, carrier=self.carrier, points_per_cycle=self.points_per_cycle)
