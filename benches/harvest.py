@@ -187,7 +187,7 @@ def macro_deck(title, header, initial, saves, stop, rf_on=1, rf_delay=0.0, uic=F
         "CSTORE VOUT 0 100p",
         "RLOAD VOUT 0 {rload}",
         f"ILOAD VOUT 0 {load}",
-        *([f"VHOLD VOUT 0 {hold:.9f}"] if hold is not None else []),
+        *([f"VHOLD VOUT 0 {hold:.12f}"] if hold is not None else []),
         *([".ic " + " ".join(f"v({node})={volts:.6f}" for node, volts in initial.items())] if initial else []),
         *saves,
     ])

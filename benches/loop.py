@@ -26,6 +26,7 @@ STEP_AMPS, EDGE = 5e-6, 1e-9
 SETTLE_SPAN, STEP_SPAN = 1.0e-6, 0.6e-6
 STEP_POINTS = 20
 DRIFT_VOLTS = 0.5e-3
+BALANCE_SPAN = 2e-3
 LOBE_SHARE = 0.1
 
 
@@ -189,13 +190,23 @@ def main():
         if not stepped:
             return margin, []
 
-        # Hold the store at the loop's balance, so that every node starts settled, then step the load
-        # The divider's tap settles with a time constant near 3 us after a fast move of the store, so
-        # the run must not start off the balance.
-        held = store.measure(vout, allowed)
+        # Hold the store at the macro's own balance, so that every node starts settled, then step the load
+        # The limiter draws about 1 mA more per microvolt at its balance, so the Norton equivalent's
+        # balance, printed to a microvolt, left the held store 43 uA off (ff_hot, 0 dBm) and the free
+        # store then drifted through the step. The balance is found on the macro's operating points
+        # against the rectifier's line through the two trials.
+        readings = [(trial["volts"], trial["supplied"]) for trial in store.trials]
+        balance = harvest.zoom(lambda volts: [supplied - drawn for supplied, drawn
+                                              in zip(harvest.supply_line(readings, volts), store.demand(volts))],
+                               vout - BALANCE_SPAN, vout + BALANCE_SPAN)
+        if balance is None:
+            raise harvest.BenchError(f"point {label}: the macro's balance lies more than {BALANCE_SPAN * 1e3:g} mV from {vout:.5f} V")
+        held = store.measure(balance, allowed)
         if held is None:
-            raise harvest.BenchError(f"point {label}: the trial at the balance, {vout:.5f} V, has not settled")
-        print(f"point {label}: the store held at the balance takes {held['surplus'] * 1e6:+.3f} uA", file=sys.stderr, flush=True)
+            raise harvest.BenchError(f"point {label}: the trial at the balance, {balance:.9f} V, has not settled")
+        print(f"point {label}: the store held at the macro's balance, {balance:.9f} V, takes {held['surplus'] * 1e6:+.3f} uA",
+              file=sys.stderr, flush=True)
+        vout = balance
         levels = dict(held["means"], vout=vout)
         stop = SETTLE_SPAN + 2 * STEP_SPAN
         netlist, analysis = harvest.macro_deck(f"load step at {label}", point_header, levels, [".save v(vout) v(pg)"], stop,
