@@ -189,7 +189,7 @@ The fourth review read the landed limiter, its testbenches and the drawn stage. 
      - The loop, the full-load balance and the weak catch were judged on a current source with a guessed output resistance in place of the rectifier (200, 20 and 2 kohm, or 770 uA alone).
      - high
      - ``loop`` is now a command testbench. At each loop point (-14 dBm with 3 uA, -6 and 0 dBm with 20 uA) two held-store trials of the macro with RF, at 1.15 and 1.22 V, give the rectifier's Norton equivalent, and the limiter, bias and monitor are run on it by double injection at the shunt gate, as before. At -6 and 0 dBm the testbench then holds the store at the loop's balance and steps the load from 20 to 25 uA and back with 1 ns edges on the macro with RF, and the same step on the Norton equivalent. ``limreg`` finds the full-load balance at 0 dBm from a held store's current and the limiter's own current. ``limstep`` runs the macro from a store at 1.15 V at -14 dBm with 3 uA (note "Full-load balance on the macro thrown off by its start").
-     - ``loop`` prints each point's shunt current, VOUT, Norton source and resistance beside its margin. At tt (before the limiter was drawn) the rectifier is 18.0 uA behind 205 kohm at -14 dBm, 87.6 uA behind 149 kohm at -6 dBm and 207 uA behind 156 kohm at 0 dBm, against the 200, 20 and 2 kohm that were guessed, and the shunt carries 6.0, 48 and 157 uA. The project row ``loadstep_rings`` (at most one ring) holds the step. Its overshoot is printed beside the Norton equivalent's (``step_gap_pp``): 3.04 pp at tt and 0 at ss_cold, but 20.85 pp at ff_hot, where the step up at 0 dBm overshoots 57.6 % against 36.8 %. There the Norton equivalent overstates the margin, and the agreement stands open in ``signoff/pending`` (note "Load step read before the store had settled"). ``make review-e7`` records the weak catch.
+     - ``loop`` prints each point's shunt current, VOUT, Norton source and resistance beside its margin. At tt (before the limiter was drawn) the rectifier is 18.0 uA behind 205 kohm at -14 dBm, 87.6 uA behind 149 kohm at -6 dBm and 207 uA behind 156 kohm at 0 dBm, against the 200, 20 and 2 kohm that were guessed, and the shunt carries 6.0, 48 and 157 uA. The load steps run as their own testbench, ``loadstep``, and the project row ``loadstep_rings`` (at most one ring) holds them. Their overshoot is printed beside the Norton equivalent's (``step_gap_pp``): 3.04 pp at tt and 0 at ss_cold, but first 20.85 pp at ff_hot, where the step up at 0 dBm overshot 57.6 % against 36.8 %. That run had started 43 uA off the macro's balance, which the step now finds on the macro's operating points, and at ff_hot the gap is 3.43 pp (37.8 % against 37.6 % up, 23.0 % against 19.6 % down, note "Load step read before the store had settled"). The project row ``loadstep_agreement`` holds the gap within 15 pp. A 10 mV step of a store held at 1.15 V (ff_hot, -6 dBm) showed no slow part in the rectifier's output that the Norton equivalent misses: the extra current decays within about 150 cycles, and its charge is that of about 6 pF against the 100 pF store. ``make review-e7`` records the weak catch.
    * - L2
      - The boost comparator in the OTA has no hysteresis, its pair (W=8 L=2) has an offset sigma of 3.2 mV, and in one of 30 samples at ss_cold the boost stayed partly on after settling.
      - high
