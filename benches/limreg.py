@@ -13,9 +13,10 @@ import harvest
 PRF_DBM, ILOAD = 0.0, 20e-6
 
 # The rectifier's current from a held store just below the knee, where it varies by under a microamp
-# over the few millivolts to the balance. The limiter's own current is read on a grid above it.
+# over the few millivolts to the balance. The limiter's own current is read on a grid about it, from
+# 1.200 V because one sample at ss_cold balances at 1.2244 V.
 HELD_VOLTS = 1.225
-GRID = np.arange(1.225, 1.2651, 0.0025)
+GRID = np.arange(1.200, 1.2651, 0.0025)
 TRIAL_CYCLES, TRIAL_POINTS = 200, 30
 SETTLE_AMPS = 10e-6
 
