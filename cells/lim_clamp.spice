@@ -36,26 +36,45 @@ XMNC G CG VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=4
 * sense the VDD slew, trickle-biased
 * A two-terminal path from VDD to G cannot act, because the Miller capacitor makes G follow
 * VDD. The sense capacitor instead feeds a diode that the long PMOS stack pre-biases at
-* 6 to 12 nA, so the comparator fires about 0.15 V into a rise above 0.3 V/us.
-* Each inner node of the stack carries a 0.2 pF MIM capacitor to VDD, about three times the
+* 5 to 12 nA, so the comparator fires early in a fast rise.
+* The stack is sixteen devices of L=10 rather than eight of L=20, with the same channel area.
+* At W=0.42 L=20 the kit's model bin puts the effective pclm at zero, slightly negative at
+* ss, and ngspice refused such mismatch samples. At L=10 it is 0.24 (ff) to 0.62 (ss).
+* Each inner node of the stack carries a 0.1 pF MIM capacitor to VDD, about three times the
 * gate capacitance it sees. Tied only to the gates on VSS, the nodes lagged a falling VDD
 * and were stranded above it once the stack turned off. The capacitors also supply the
 * channel charge on a fast supply ramp, which pulled the bare nodes 2 V below VSS.
-XMPT1 K1 VSS VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMPT2 K2 VSS K1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMPT3 K3 VSS K2 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMPT4 K4 VSS K3 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMPT5 K5 VSS K4 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMPT6 K6 VSS K5 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMPT7 K7 VSS K6 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMPT8 S VSS K7 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XCK1 K1 VDD sky130_fd_pr__cap_mim_m3_1 W=10 L=10
-XCK2 K2 VDD sky130_fd_pr__cap_mim_m3_1 W=10 L=10
-XCK3 K3 VDD sky130_fd_pr__cap_mim_m3_1 W=10 L=10
-XCK4 K4 VDD sky130_fd_pr__cap_mim_m3_1 W=10 L=10
-XCK5 K5 VDD sky130_fd_pr__cap_mim_m3_1 W=10 L=10
-XCK6 K6 VDD sky130_fd_pr__cap_mim_m3_1 W=10 L=10
-XCK7 K7 VDD sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+XMPT1 K1 VSS VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPT2 K2 VSS K1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPT3 K3 VSS K2 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPT4 K4 VSS K3 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPT5 K5 VSS K4 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPT6 K6 VSS K5 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPT7 K7 VSS K6 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPT8 K8 VSS K7 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPT9 K9 VSS K8 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPT10 K10 VSS K9 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPT11 K11 VSS K10 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPT12 K12 VSS K11 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPT13 K13 VSS K12 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPT14 K14 VSS K13 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPT15 K15 VSS K14 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPT16 S VSS K15 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCK1 K1 VDD sky130_fd_pr__cap_mim_m3_1 W=6.5 L=8
+XCK2 K2 VDD sky130_fd_pr__cap_mim_m3_1 W=6.5 L=8
+XCK3 K3 VDD sky130_fd_pr__cap_mim_m3_1 W=6.5 L=8
+XCK4 K4 VDD sky130_fd_pr__cap_mim_m3_1 W=6.5 L=8
+XCK5 K5 VDD sky130_fd_pr__cap_mim_m3_1 W=6.5 L=8
+XCK6 K6 VDD sky130_fd_pr__cap_mim_m3_1 W=6.5 L=8
+XCK7 K7 VDD sky130_fd_pr__cap_mim_m3_1 W=6.5 L=8
+XCK8 K8 VDD sky130_fd_pr__cap_mim_m3_1 W=6.5 L=8
+XCK9 K9 VDD sky130_fd_pr__cap_mim_m3_1 W=6.5 L=8
+XCK10 K10 VDD sky130_fd_pr__cap_mim_m3_1 W=6.5 L=8
+XCK11 K11 VDD sky130_fd_pr__cap_mim_m3_1 W=6.5 L=8
+XCK12 K12 VDD sky130_fd_pr__cap_mim_m3_1 W=6.5 L=8
+XCK13 K13 VDD sky130_fd_pr__cap_mim_m3_1 W=6.5 L=8
+XCK14 K14 VDD sky130_fd_pr__cap_mim_m3_1 W=6.5 L=8
+XCK15 K15 VDD sky130_fd_pr__cap_mim_m3_1 W=6.5 L=8
 XCS S VDD sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 XMNS S S VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

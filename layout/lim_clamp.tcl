@@ -44,7 +44,11 @@ proc stack {x y} {
 }
 
 # Channel tracks, top to bottom
-# K1 to K7 share one track, because each runs only from its stack strip to its capacitor.
+# K1 to K15 share one track, because each runs only from its stack strip to its capacitor.
+set inner {}
+for {set i 1} {$i <= 15} {incr i} {
+    lappend inner K$i
+}
 set nets {VDD K S Y H CP IB CG G VSS}
 set ypc -1.0
 set ync [expr {$ypc - 2.0 - 0.8 * [llength $nets]}]
@@ -53,10 +57,10 @@ foreach net $nets {
     set track($net) [expr {$ypc - 1.2 - 0.8 * $k}]
     incr k
 }
-foreach i {1 2 3 4 5 6 7} {
-    set track(K$i) $track(K)
+foreach net $inner {
+    set track($net) $track(K)
 }
-set channel [concat [lreplace $nets 1 1] {K1 K2 K3 K4 K5 K6 K7}]
+set channel [concat [lreplace $nets 1 1] $inner]
 foreach net $channel {
     set xmin($net) 1e9
     set xmax($net) -1e9
@@ -174,11 +178,11 @@ proc row {var start gap items} {
     }
 }
 
-# The trickle stack is one eight-finger device whose strips are left apart, so it extracts as
-# eight devices in series.
+# The trickle stack is one sixteen-finger device whose strips are left apart, so it extracts as
+# sixteen devices in series.
 puts "lim_clamp: placing the PMOS row"
 set pmos {}
-lappend pmos [list xmpt pfet_01v8 0.42 20 8 {VDD K1 K2 K3 K4 K5 K6 K7 S} VSS]
+lappend pmos [list xmpt pfet_01v8 0.42 10 16 [concat VDD $inner S] VSS]
 lappend pmos [list xmpy pfet_01v8_lvt 0.42 20 1 {VDD Y} VSS]
 lappend pmos [list xmph pfet_01v8 1 0.5 1 {VDD H} Y]
 lappend pmos [list xmpo pfet_01v8_lvt 0.42 2 1 {VDD CP} H]
@@ -214,10 +218,10 @@ set ytn [expr {$yp + 1.0 + 1.6}]
 set yc [expr {$ytn + 2.4}]
 set drops {}
 
-proc capacitor {name w x} {
+proc capacitor {name w l x} {
     global yc
-    set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $w l $w]
-    set y [expr {$yc + $w / 2.0 + 0.2}]
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $w l $l]
+    set y [expr {$yc + $l / 2.0 + 0.2}]
     box values 0 0 0 0
     getcell $cell child 0 0 parent [um [expr {$x + 0.73}]] [um $y]
     identify $name
@@ -261,21 +265,22 @@ proc drop {net x top reach} {
     return $best
 }
 
+# The stack's capacitors are 6.5 um wide to fit the strip pitch of 10.29 um with 1.5 um between them.
 set caps {}
-foreach i {1 2 3 4 5 6 7} {
+foreach i {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {
     set x [expr {[lindex $strips(xmpt) $i] + 1.0}]
-    lassign [capacitor xck$i 10 $x] left right
-    drop K$i $x [expr {$yc + 3.0}] 3.0
+    lassign [capacitor xck$i 6.5 8 $x] left right
+    drop K$i $x [expr {$yc + 3.0}] 2.5
     lappend caps $left $right
 }
 set x [expr {$right + 1.5 + 11.2}]
-lassign [capacitor xcs 22 $x] left right
+lassign [capacitor xcs 22 22 $x] left right
 drop S $x [expr {$yc + 3.0}] 8.0
 set x [expr {$right + 1.5 + 8.2}]
-lassign [capacitor xcb 16 $x] left right
+lassign [capacitor xcb 16 16 $x] left right
 drop CG $x [expr {$yc + 3.0}] 5.0
 set x [expr {$right + 1.5 + 5.2}]
-lassign [capacitor xcp 10 $x] left right
+lassign [capacitor xcp 10 10 $x] left right
 drop CP $x [expr {$yc + 3.0}] 3.0
 
 set array [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 25 l 25 nx 2 ny 2]
@@ -316,7 +321,7 @@ nrise VSS $xt $ytq
 # VDD rail under the capacitors, down to its track over the PMOS row, taking the n-tap on the way
 rect m3 [lindex $caps 0] [expr {$yc - 0.8}] $caps_end [expr {$yc + 0.3}]
 set bars [list [expr {$xl + 1.0}]]
-foreach i {2 4 6} {
+foreach i {3 7 11 15} {
     lappend bars [expr {[lindex $strips(xmpt) $i] - 4.0}]
 }
 lappend bars [expr {$p_end - 0.5}]
@@ -358,7 +363,7 @@ foreach net {VDD G IB VSS} {
     port make $index
     incr index
 }
-foreach net {S CG CP Y H K1 K2 K3 K4 K5 K6 K7} {
+foreach net [concat {S CG CP Y H} $inner] {
     tag $net
 }
 
