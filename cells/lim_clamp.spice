@@ -38,8 +38,8 @@ XMNC G CG VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=4
 * VDD. The sense capacitor instead feeds a diode that the long PMOS stack pre-biases at
 * 5 to 12 nA, so the comparator fires early in a fast rise.
 * The stack is sixteen devices of L=10 rather than eight of L=20, with the same channel area.
-* At W=0.42 L=20 the kit's model bin puts the effective pclm at zero, slightly negative at
-* ss, and ngspice refused such mismatch samples. At L=10 it is 0.24 (ff) to 0.62 (ss).
+* At W=0.42 L=20 the kit's model bin puts the effective pclm at zero, and ngspice refused a
+* mismatch sample at ss_cold in which it came out negative. At L=10 it is about 0.35.
 * Each inner node of the stack carries a 0.1 pF MIM capacitor to VDD, about three times the
 * gate capacitance it sees. Tied only to the gates on VSS, the nodes lagged a falling VDD
 * and were stranded above it once the stack turned off. The capacitors also supply the

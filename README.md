@@ -97,7 +97,7 @@ The rectifier stage, the shunt device and the limiter's OTA, divider and clamp a
 | --- | --- | --- |
 | ![rectifier stage](doc/pictures/rect_stage.png) | ![shunt](doc/pictures/shunt.png) | ![limiter divider](doc/pictures/lim_div.png) |
 
-| Limiter OTA (192.1 by 51.5 um) | Limiter clamp (266.5 by 94.3 um) |
+| Limiter OTA (192.1 by 51.5 um) | Limiter clamp (277.1 by 94.4 um) |
 | --- | --- |
 | ![limiter OTA](doc/pictures/lim_ota.png) | ![limiter clamp](doc/pictures/lim_clamp.png) |
 

@@ -104,29 +104,29 @@ A figure in parentheses is the table's, where it differs. The phase margin at ff
 
 The clamp is drawn like the OTA, with its PMOS row above a channel of metal 3 tracks and its NMOS row below. The MIM capacitors stand in one row above the PMOS row. Their bottom plates are joined by a metal 3 rail, which drops to the VDD track over the PMOS row and takes the n-tap on the way. Each top plate drops on metal 4 to its own track, at a point clear of the NMOS jumpers that rise past that track.
 
-The trickle stack XMPT1 to XMPT8 is one generator device of eight 20 um fingers on a shared diffusion, with its strips left apart, so it extracts as eight devices in series. Each of its seven inner strips drops to a short track, which the top plate of its own 10 by 10 um capacitor above the row (XCK1 to XCK7) also reaches. The seven tracks share one level of the channel. The sense capacitor XCS, the coupling capacitor XCB, the capacitor XCP and the loop capacitor follow from left to right. The loop capacitor is the generator's 2 by 2 array of 25 um plates (XCM1 to XCM4). The generator joins that array's top plates only within a column, so each column drops to G.
+The trickle stack XMPT1 to XMPT16 is one generator device of sixteen 10 um fingers on a shared diffusion, with its strips left apart, so it extracts as sixteen devices in series. Each of its fifteen inner strips drops to a short track, which the top plate of its own capacitor above the row (XCK1 to XCK15) also reaches. These capacitors are 6.5 um wide and 8 um tall, so that they fit the strip pitch of 10.29 um and stand 1.5 um apart, like the other capacitors. The fifteen tracks share one level of the channel. The sense capacitor XCS, the coupling capacitor XCB, the capacitor XCP and the loop capacitor follow from left to right. The loop capacitor is the generator's 2 by 2 array of 25 um plates (XCM1 to XCM4). The generator joins that array's top plates only within a column, so each column drops to G.
 
-The NMOS row holds, from left to right, the catch on S, the sense diode XMNS and its mirror XMNM, the inverter and NOR devices, the pull-down XMNC, the follower XMNF and the catch on G. Each catch is one generator device of 40 fingers, 10 um by 1 um, with VDD on the 21 even strips, both ends included, and its clamped node on the 20 odd strips between them. XMNC is a single 20 um finger, so a p-tap strip runs on both sides of the NMOS row. The catch on S lies under the stack's S end and the catch on G under the loop capacitor, so the tracks of S and G are 57.0 and 55.5 um long and that of CG 18.4 um.
+The NMOS row holds, from left to right, the catch on S, the sense diode XMNS and its mirror XMNM, the inverter and NOR devices, the pull-down XMNC, the follower XMNF and the catch on G. Each catch is one generator device of 40 fingers, 10 um by 1 um, with VDD on the 21 even strips, both ends included, and its clamped node on the 20 odd strips between them. XMNC is a single 20 um finger, so a p-tap strip runs on both sides of the NMOS row. The catch on S lies under the stack's S end and the catch on G under the loop capacitor, so the tracks of S and G are 57.0 and 55.5 um long and that of CG 11.0 um.
 
 | Devices | Arrangement |
 | --- | --- |
 | Sense diode XMNS and mirror XMNM (lvt NMOS, 2 um by 0.5 um) | adjacent single fingers, same orientation, sources on the left |
 | Catches XMNSC, XMNGC (lvt NMOS, 400 um by 1 um) | 40 fingers each, clamped node on the inner strips |
-| Trickle stack XMPT1 to XMPT8 | one shared diffusion, one capacitor above each inner node |
+| Trickle stack XMPT1 to XMPT16 | one shared diffusion, one capacitor above each inner node |
 
-The cell is 266.5 by 94.3 um (25150 um2 by signoff's count). Magic extracts each catch as 40 devices of 10 um, which netgen merges into one of 400 um. netgen compares W and L only, so the schematic keeps `nf=40` and the junction areas of the drawn fingers.
+The cell is 277.1 by 94.4 um (26148 um2 by signoff's count). Magic extracts each catch as 40 devices of 10 um, which netgen merges into one of 400 um. netgen compares W and L only, so the schematic keeps `nf=40` and the junction areas of the drawn fingers.
 
 The extracted wiring capacitance of the key nets (`signoff extract signoff/lim_clamp.toml lim_clamp`) is given below. The schematic had assumed 2 fF on S and CG and nothing on G.
 
 | Net | To VDD | To VSS | To other nets | Total |
 | --- | --- | --- | --- | --- |
-| G | 267.35 fF | 47.52 fF | 2.65 fF | 317.5 fF |
-| S | 97.12 fF | 38.76 fF | 3.60 fF | 139.5 fF |
-| CG | 26.08 fF | 7.46 fF | 6.44 fF | 40.0 fF |
+| G | 267.32 fF | 47.47 fF | 2.78 fF | 317.6 fF |
+| S | 97.22 fF | 38.82 fF | 3.23 fF | 139.3 fF |
+| CG | 25.49 fF | 6.77 fF | 6.45 fF | 38.7 fF |
 
-S and G run beside VDD along the 40 interleaved fingers of their catch. The trickle nodes K1 to K7, which have little wiring besides their capacitor, carry about 10.7 fF each to VDD. The 97 fF from S to VDD adds about a tenth to the 1 pF sense capacitor. CP carries 16.7 fF, H 15.4 fF and Y 10.2 fF, against the 1 to 2 fF assumed.
+S and G run beside VDD along the 40 interleaved fingers of their catch. The trickle nodes K1 to K15, which have little wiring besides their capacitor, carry 6.2 to 6.6 fF each to VDD and 1.3 to 1.7 fF to VSS. The 97 fF from S to VDD adds about a tenth to the 1 pF sense capacitor. CP carries 18.4 fF, H 15.9 fF and Y 10.1 fF, against the 1 to 2 fF assumed.
 
-The macro's testbenches were run with the clamp from its extraction (stage, shunt and OTA extracted too) and, for comparison, with the clamp's schematic, by `signoff sim signoff/hilwatt.toml leak iq limiter_dc --corner tt,ss_cold,ff_hot --samples 0 -j 2` and `signoff sim signoff/hilwatt.toml wake_sag --corner ss_cold --samples 0 -j 2`. The schematic runs used a copy of the configuration without the clamp's `layout` entry.
+The macro's testbenches were run with the clamp from its extraction (stage, shunt and OTA extracted too) and, for comparison, with the clamp's schematic, both with the earlier trickle stack of eight L=20 devices, by `signoff sim signoff/hilwatt.toml leak iq limiter_dc --corner tt,ss_cold,ff_hot --samples 0 -j 2` and `signoff sim signoff/hilwatt.toml wake_sag --corner ss_cold --samples 0 -j 2`. The schematic runs used a copy of the configuration without the clamp's `layout` entry.
 
 | Figure | Corner | Drawn clamp | Schematic clamp |
 | --- | --- | --- | --- |
@@ -139,6 +139,17 @@ The macro's testbenches were run with the clamp from its extraction (stage, shun
 | `vpair_max_v`, sag to 0.1, 0.5, 0.9 V | ss_cold | 1.3206, 1.4869, 1.5301 V | 1.3148, 1.4623, 1.4999 V |
 
 The largest excursion is still S, 0.280 V below VSS after the sag to 0.1 V, against the limit of 0.3 V. The `iq` row is stated at tt, where it reads 1.3993 uA, and its 2.21 uA at ff_hot is the same with either clamp. The return peaks rise by 7 to 21 mV with the drawn clamp, because the comparator fires later. In two runs of the sag to 0.9 V at ss_cold, each with the extracted clamp less the wiring of some nets (through the clamp's `extracted` key), the peak was 1.492 V without the wiring of Y and H and 1.507 V without that of S, so most of the delay comes from the comparator's output nodes.
+
+With the stack of sixteen L=10 devices, the drawn clamp gives the figures below in the sag runs (`signoff sim signoff/hilwatt.toml wake_sag --corner C --samples 0 -j 1`, extracted stage, shunt, OTA and clamp, other blocks schematic). At ss_cold the excursions and return peaks are within 1 mV of the drawn clamp's in the table above and the largest terminal pairs are 1.7 to 3.5 mV higher, though that table predates later changes to other blocks.
+
+| Figure, sag to 0.1, 0.5, 0.9 V | ss_cold | ff_hot |
+| --- | --- | --- |
+| `limiter_excursion_v` | 0.2807, 0.1626, 0.0918 V | 0.1827, 0.1082, 0.1034 V |
+| VOUT peak on the return | 1.267, 1.468, 1.512 V | 1.182, 1.304, 1.558 V |
+| `vpair_max_v` | 1.3223, 1.4893, 1.5336 V | 1.1940, 1.3116, 1.5881 V |
+| `awake` | 1, 1, 1 | 0, 1, 1 |
+
+At ff_hot the return after the sag to 0.1 V has not reached the band by the end of its run (cycle means 1.1124 to 1.1559 V over the last 2 us). The eight-device stack gives the same figures there (the same command in a copy of the project at the commit before the change, `awake` 0, `vpair_max_v` 1.19401 V, `limiter_excursion_v` 0.1828 V), so the new stack does not cause it.
 
 
 ## Own rows
