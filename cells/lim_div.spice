@@ -58,9 +58,17 @@ XL20 NL19 TAP VSS sky130_fd_pr__res_xhigh_po_0p35 l=33
 XD1 VSS VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=33
 XD2 VSS VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=33
 
-* balance the input pair's capacitance
-* The OTA's 0.7 pF at TAP is tied to VDD through the pair's channel and well, so without
-* this capacitor TAP follows VOUT almost one to one above 100 kHz. 0.65 pF to VSS keeps the
-* ratio within 4 % up to 1 MHz and 6 % at 10 MHz at every corner.
-XCL TAP VSS sky130_fd_pr__cap_mim_m3_1 W=18 L=18
+* compensate the tap
+* The tap sees about 1.1 pF to VDD through the OTA's input pair and its boost comparator's pair,
+* whose gates ride on the well and on tails that follow them. Without enough capacitance to VSS a
+* fast move of VDD reached TAP in a ratio near 0.55 instead of 20/41, and the resistors took
+* microseconds to correct it. Five equal plates set the ratio, two from VDD and three to VSS, so
+* that with the pairs' share added C(VDD) / C(VSS) = 20/21 and the tap follows VDD at the divider
+* ratio at every frequency. The plates also swamp the charge that the OTA's tail couples into TAP
+* when its operating point moves.
+XCU1 TAP VDD sky130_fd_pr__cap_mim_m3_1 W=22.5 L=22.5
+XCU2 TAP VDD sky130_fd_pr__cap_mim_m3_1 W=22.5 L=22.5
+XCD1 TAP VSS sky130_fd_pr__cap_mim_m3_1 W=22.5 L=22.5
+XCD2 TAP VSS sky130_fd_pr__cap_mim_m3_1 W=22.5 L=22.5
+XCD3 TAP VSS sky130_fd_pr__cap_mim_m3_1 W=22.5 L=22.5
 .ends lim_div

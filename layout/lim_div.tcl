@@ -17,7 +17,7 @@ box values 0 0 0 0
 proc um {x} { return [expr {round($x * 200.0)}] }
 
 proc rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
     paint $layer
 }
 
@@ -122,37 +122,86 @@ set xv [expr {-$edge - 1.2}]
 via1 [unit_x 1] -$outer
 rect m2 $xv [expr {-$outer - 0.15}] [unit_x 1] [expr {-$outer + 0.15}]
 
-# TAP: tops of units 40 and 41, out past the right side of the guard ring to the capacitor
+# TAP: tops of units 40 and 41, out past the right side of the guard ring, where it rises to metal 4
+set xt [expr {$edge + 0.8}]
 via1 [unit_x 40] $outer
 via1 [unit_x 41] $outer
-
-# Tap capacitor
-# 18 x 18 um, top plate (metal 4) on TAP, bottom plate (metal 3) on VSS
-puts "lim_div: placing the tap capacitor"
-set ccell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 18 l 18]
-set xc [expr {$edge + 1.0 + 9.93}]
-box values 0 0 0 0
-getcell $ccell child 0 0 parent [um $xc] 0
-identify xcl
-
-set xt [expr {$xc - 5.0}]
 rect m2 [unit_x 40] [expr {$outer - 0.15}] $xt [expr {$outer + 0.15}]
 via2 $xt $outer
 via3 $xt $outer
-rect m4 [expr {$xt - 0.2}] 5.0 [expr {$xt + 0.2}] $outer
 
-# bottom plate to the guard ring's right side
-set xr [expr {($ring1 + $ring2) / 2.0}]
-set xb [expr {$edge + 0.6}]
-via1 $xr 0
-rect m2 $xr -0.15 $xb 0.15
-via2 $xb 0
-rect m3 $xb -0.25 [expr {$xc - 9.8}] 0.25
+# Tap capacitors
+# Five equal 22.5 um plates to the right of the array, three to VSS in the upper row and two from
+# VDD in the lower row. Every top plate (metal 4) is on TAP. The bottom plates (metal 3) of a row
+# are joined into one piece on that row's supply.
+puts "lim_div: placing the tap capacitors"
+set plate 22.5
+set ccell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $plate l $plate]
+
+# generator geometry: bottom plate half width and height, and the top plate's offset to the left
+set bottom_x [expr {$plate / 2.0 + 0.93}]
+set bottom_y [expr {$plate / 2.0 + 0.2}]
+set shift 0.73
+set gap 1.0
+set pitch_c [expr {2.0 * $bottom_x + $gap}]
+set row [expr {$bottom_y + 1.35}]
+set xl [expr {$xt + 1.8}]
+
+proc plate {name x y} {
+    global ccell
+    box values 0 0 0 0
+    getcell $ccell child 0 0 parent [um $x] [um $y]
+    identify $name
+}
+
+set upper {}
+for {set k 0} {$k < 3} {incr k} {
+    set x [expr {$xl + $bottom_x + $k * $pitch_c}]
+    plate xcd[expr {$k + 1}] $x $row
+    lappend upper $x
+}
+set lower {}
+for {set k 0} {$k < 2} {incr k} {
+    set x [expr {$xl + $bottom_x + ($k + 0.5) * $pitch_c}]
+    plate xcu[expr {$k + 1}] $x -$row
+    lappend lower $x
+}
+
+# join each row's bottom plates
+set xr_end [expr {[lindex $upper end] + $bottom_x}]
+rect m3 $xl [expr {$row - $bottom_y}] $xr_end [expr {$row + $bottom_y}]
+rect m3 [expr {[lindex $lower 0] - $bottom_x}] [expr {-$row - $bottom_y}] \
+    [expr {[lindex $lower end] + $bottom_x}] [expr {-$row + $bottom_y}]
+
+# TAP on metal 4: down from the via stack to a bus between the rows, and a finger onto every top plate
+set reach [expr {$row - $plate / 2.0 + 1.0}]
+rect m4 [expr {$xt - 0.2}] -0.2 [expr {$xt + 0.2}] $outer
+rect m4 [expr {$xt - 0.2}] -0.2 [expr {[lindex $upper end] - $shift + 0.2}] 0.2
+foreach x $upper {
+    rect m4 [expr {$x - $shift - 0.2}] 0 [expr {$x - $shift + 0.2}] $reach
+}
+foreach x $lower {
+    rect m4 [expr {$x - $shift - 0.2}] -$reach [expr {$x - $shift + 0.2}] 0
+}
+
+# VSS: guard ring's right side to the upper row's bottom plates
+set xring [expr {($ring1 + $ring2) / 2.0}]
+set xb [expr {$edge + 0.5}]
+via1 $xring $row
+rect m2 $xring [expr {$row - 0.15}] $xb [expr {$row + 0.15}]
+via2 $xb $row
+rect m3 $xb [expr {$row - 0.25}] $xl [expr {$row + 0.25}]
+
+# VDD: from the pin along metal 3 under the array to the lower row's bottom plates
+set yv [expr {-$edge - 1.0}]
+via2 [expr {$xv + 0.3}] -$outer
+rect m3 [expr {$xv + 0.05}] [expr {-$outer - 0.25}] [expr {$xv + 0.55}] $yv
+rect m3 [expr {$xv + 0.05}] [expr {$yv - 0.25}] [expr {[lindex $lower 0] - $bottom_x}] [expr {$yv + 0.25}]
 
 # Labels
 puts "lim_div: labelling"
 label_on VDD m2 $xv [expr {-$outer - 0.1}] [expr {$xv + 0.6}] [expr {-$outer + 0.1}]
-label_on TAP m2 [expr {$edge + 0.2}] [expr {$outer - 0.1}] [expr {$edge + 0.8}] [expr {$outer + 0.1}]
+label_on TAP m2 [expr {$edge + 0.1}] [expr {$outer - 0.1}] [expr {$edge + 0.5}] [expr {$outer + 0.1}]
 label_on VSS m1 [expr {-$ring2}] -1.0 [expr {-$ring1}] 1.0
 set index 1
 foreach name {VDD TAP VSS} {
