@@ -11,19 +11,19 @@ ROOT = Path(__file__).resolve().parent.parent.parent
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 
 # Where each row's figure comes from
-MACRO = "extracted stage, shunt, limiter OTA and clamp, other blocks schematic"
-LIMITER = "extracted shunt, limiter OTA and clamp, divider and bias schematic"
+MACRO = "extracted stage, shunt, limiter OTA, divider and clamp, other blocks schematic"
+LIMITER = "extracted shunt, limiter OTA, divider and clamp, bias schematic"
 SOURCES = {
     "pce": MACRO, "pce_stretch": MACRO, "weak_vout": MACRO, "weak_pg": MACRO, "regulation": MACRO, "stress": MACRO,
     "function_tt": MACRO, "function": MACRO, "wake_stress": MACRO, "leakage": MACRO, "leakage_mismatch": MACRO,
     "pg_dropout": MACRO, "loop_stability": MACRO, "limiter_load_mismatch": MACRO, "boost_settled": MACRO,
-    "loadstep_rings": MACRO, "sag_wake": MACRO, "sag_stress": MACRO,
+    "loadstep_rings": MACRO, "loadstep_agreement": MACRO, "sag_wake": MACRO, "sag_stress": MACRO,
     "limiter_excursion": MACRO, "sag_excursion": MACRO,
-    "iq": "extracted shunt, limiter OTA and clamp, other blocks schematic",
+    "iq": "extracted shunt, limiter OTA, divider and clamp, other blocks schematic",
     "limiter_knee": LIMITER, "limiter_knee_mismatch": LIMITER, "limiter_full_load": LIMITER,
     "pg_rise": "schematic", "pg_rise_mismatch": "schematic", "pg_hyst": "schematic", "pg_hyst_mismatch": "schematic",
     "startup": "schematic", "bias_ok_edges": "schematic",
-    "model_agreement": "model against extracted stage, shunt, limiter OTA and clamp",
+    "model_agreement": "model against extracted stage, shunt, limiter OTA, divider and clamp",
 }
 
 
