@@ -231,6 +231,8 @@ The fourth review read the landed limiter, its testbenches and the drawn stage. 
      - Estimated loads for three stages side by side at a 75 um pitch, with the RF bus on metal 4: 15.9 fF on RFP, 14.6 fF on RFN, 3.8 fF across them and 5.2 fF on V1 and V2. The match was tuned again on them (97.34 nH, 137 fF).
      - ``rf`` at -10 dBm into 33 kohm at tt: 43.48 % with the mends alone, 42.53 % with the wire loads on the old match and 43.30 % after tuning again.
 
+The drawn divider joined the macro's testbenches once its tap was compensated by five MIM plates, two from VDD and three to VSS (note "Limiter divider's tap slow to recover after a wake", row ``tap_step`` of ``signoff/lim_div.toml``). With the extracted divider, ``wake`` at 0 dBm with 20 uA prints ``awake = 1`` at tt, ss_cold and ff_hot, where the wake from empty had ended at 1.1382 V at ss_cold.
+
 The slow wake was recorded again with ``make weak-wake`` after the mends of L2, E4 and E7 (the macro behind the antenna and match at -14 dBm with 3 uA, from an empty store, 100 us at every corner, with the extracted stage, shunt and limiter OTA and the other blocks from their schematics). The run took 73 minutes on three cores while other runs shared the machine.
 
 .. list-table::

@@ -55,7 +55,7 @@ Figures from `signoff run signoff/hilwatt.toml, commit ae44dfb, every figure as 
 
 One finding stands on `signoff/pending`: the limiter's first overshoot when a weak field lifts the store through the balance (E7, from the third review). It is smaller at ss_cold than before but not removed, and on the macro with RF it leaves the band for about 1 to 2 us at every corner (`make review-e7`). No row is missed by it. The fourth review's findings and their mends are in the design review.
 
-The drawn blocks' own rows are in the document "Layout", from `signoff run` on each block's configuration, extracted: the stage's reverse current at 85 C (70.46 nA at ff_hot, at most 100 nA), the shunt's full-load current (0.75018 mA at ss_cold, at least 0.75 mA), the limiter OTA's gain at the knee (59.6 at ss_cold, at least 40), the limiter divider's ratio (0.487886 at every corner, 20/41 within 0.2 %) and the limiter clamp's gate pull-down (1051 uA at ff_hot, at least 12 uA).
+The drawn blocks' own rows are in the document "Layout", from `signoff run` on each block's configuration, extracted: the stage's reverse current at 85 C (70.46 nA at ff_hot, at most 100 nA), the shunt's full-load current (0.75018 mA at ss_cold, at least 0.75 mA), the limiter OTA's gain at the knee (59.6 at ss_cold, at least 40), the limiter divider's ratio (0.48789 at every corner, 20/41 within 0.2 %) and its tap after a fast step of VDD (5.38 % of the step at ff_hot 0.1 us after the edge, at most 10 %) and the limiter clamp's gate pull-down (1051 uA at ff_hot, at least 12 uA).
 
 The weak rows hold down to these input powers with 3 uA, on the extracted stage and shunt (`make weak-margin`, that is `signoff sim signoff/hilwatt.toml rf --at prf_dbm=P --at rload=1e12 --at iload=3e-6 --corner C`, run before the third review's mends to the limiter, monitor and bias):
 
@@ -91,9 +91,9 @@ The macro holds no synthesised logic. Its power-good and clamp gates are transis
 
 ## Layout
 
-The rectifier stage, the shunt device and the limiter's OTA, divider and clamp are drawn in Magic from the kit's device generators (a script each in `layout/`), and each passes DRC and netgen LVS in its own sign-off configuration. Every testbench that holds the stage, the shunt, the OTA and the clamp simulates their extracted netlists. The limiter divider is simulated from its schematic in the macro's testbenches, because with its extracted chain the tap recovers too slowly after a wake (the open item `lim_div-in-macro` in `signoff/pending`). The power-good divider and monitor and the bias are still schematics with estimated wire loads. The stage's deep n-well and p-well junctions, which Magic does not extract, stay in the rectifier parent with the drawn areas. The document "Layout" gives the parasitics of every drawn net and the matching of each block.
+The rectifier stage, the shunt device and the limiter's OTA, divider and clamp are drawn in Magic from the kit's device generators (a script each in `layout/`), and each passes DRC and netgen LVS in its own sign-off configuration. Every testbench that holds the stage, the shunt, the OTA, the divider and the clamp simulates their extracted netlists. The power-good divider and monitor and the bias are still schematics with estimated wire loads. The stage's deep n-well and p-well junctions, which Magic does not extract, stay in the rectifier parent with the drawn areas. The document "Layout" gives the parasitics of every drawn net and the matching of each block.
 
-| Rectifier stage (71.5 by 51.1 um) | Shunt (21.8 by 7.0 um) | Limiter divider (58.9 by 38.7 um) |
+| Rectifier stage (71.5 by 51.1 um) | Shunt (21.8 by 7.0 um) | Limiter divider (115.8 by 48.5 um) |
 | --- | --- | --- |
 | ![rectifier stage](doc/pictures/rect_stage.png) | ![shunt](doc/pictures/shunt.png) | ![limiter divider](doc/pictures/lim_div.png) |
 
@@ -149,6 +149,7 @@ make test
 | `shunt_iv` (shunt configuration) | the extracted shunt with D at 1.23 V and the gate at 0.8117 V | `id_ma` |
 | `ota_gain` (OTA configuration) | the extracted OTA fed from a kit resistor, INP swept through the reference, gain read at OUT = 0.45 V | `gain_at_knee`, `offset_mv` |
 | `div_ratio` (divider configuration) | the extracted divider at VDD = 1.23 V, every chain node checked within the rails | `ratio` |
+| `tap_step` (divider configuration) | the extracted divider in the limiter, VDD stepped in 10 ns from 1.23 V to 1.10 or 1.36 V by an ideal source | `error_pct`, `worst_pct` |
 | `clamp_hold` (clamp configuration) | the extracted clamp with G held at 0.3 V, IB at 0 V and VDD at 1.2 V, the current into G | `ihold_ua` |
 | `ota_boost` | the OTA's boost comparator on TAP ramped 35 mV up and back over 2 ms, a design aid | `on_mv`, `off_mv`, `hyst_mv` (no row) |
 

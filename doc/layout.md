@@ -69,9 +69,35 @@ The extracted wiring adds 105 fF to INP, 98 fF to INN, 78 fF to OUT, 154 fF to T
 
 The divider is 41 equal units of `res_xhigh_po_0p35`, each 33 um long, drawn by one generator cell of 43 units side by side at a 0.83 um pitch inside a guard ring on VSS. The upper arm (VDD to TAP) takes the 21 odd units and the lower arm (TAP to VSS) the 20 even ones, so the arms alternate U L U ... L U and both have their centroid on the middle unit. The ratio is set by the count, 20/41, and needs no trimmed length. A dummy unit at each end, with both ends on VSS, gives the outer units the same neighbours as the inner ones.
 
-Each arm is a series chain whose links alternate between the top and bottom ends of its units. The upper arm's links run on metal 2 on the inner row of each end and the lower arm's on the outer row, so every link passes over the other arm's contacts without touching them. The chain nodes are labelled NU1 to NU20 from VDD and NL1 to NL19 from VSS, as in the schematic, so that testbenches can reach them. The 18 by 18 um tap capacitor (0.65 pF) lies to the right of the array with its top plate on TAP and its bottom plate on VSS. The cell is 58.9 by 38.7 um (2281 um2 by signoff's count).
+Each arm is a series chain whose links alternate between the top and bottom ends of its units. The upper arm's links run on metal 2 on the inner row of each end and the lower arm's on the outer row, so every link passes over the other arm's contacts without touching them. The chain nodes are labelled NU1 to NU20 from VDD and NL1 to NL19 from VSS, as in the schematic, so that testbenches can reach them. The tap capacitors are five equal MIM plates of 22.5 um (1.03 pF each at tt), which stand to the right of the array in two rows. The three plates to VSS form the upper row and the two from VDD the lower row, and every top plate is on TAP. The bottom plates of a row are joined in one piece of metal 3, which the upper row takes from the guard ring's right side and the lower row from the VDD pin along a metal 3 line under the array. TAP rises to metal 4 beside the guard ring and runs on a bus between the rows, with a finger onto each top plate. The cell is 115.8 by 48.5 um (5614 um2 by signoff's count).
 
-The schematic lists the same 41 units, node names and dummies. LVS merges each arm's series units and drops the dummies as shorted devices. The extracted wiring (`signoff extract signoff/lim_div.toml lim_div`) is 33.5 fF from TAP to VSS, beside the tap capacitor, and 0.87 fF from VDD to VSS. Each chain node has about 0.46 fF to VSS (NU1 1.5 fF, beside the VSS link) and about 1.06 fF to its neighbour in the other arm.
+The schematic lists the same 41 units, node names and dummies. LVS merges each arm's series units and drops the dummies as shorted devices. The extracted wiring (`signoff extract signoff/lim_div.toml lim_div`) adds 92.4 fF from TAP to VDD and 149.3 fF from TAP to VSS, most of it between the top plates and the margins of their bottom plates, and 26.5 fF from VDD to VSS. Each chain node has about 0.46 fF to VSS (NU1 1.5 fF, beside the VSS link) and about 1.06 fF to its neighbour in the other arm.
+
+### Tap compensation
+
+The tap sees the divider's 1.9 Mohm and, through the OTA's input pair and its boost comparator's pair, about 1.1 pF whose other side moves with VDD (the gates ride on the n-well and on tails that follow them). The five plates make the divider a compensated one: with the pairs' share and the extracted wiring added, the capacitance from TAP to VDD stands to that from TAP to VSS as the lower arm's resistance to the upper's (20/21), so a fast move of VDD reaches TAP at the divider ratio. The pairs' share was read by simulation at the balance, and the plates are large enough that its spread over the corners moves the ratio by a few percent. Both sets of plates are the same MIM, so the cap corners scale them together.
+
+The row `tap_step` in `signoff/lim_div.toml` holds it. The testbench holds VDD at the 1.23 V balance with an ideal source around the limiter's OTA, clamp, shunt and bias block (from their schematics), steps it to 1.10 or 1.36 V with a 10 ns edge, and compares TAP with the ratio read before the step. The figure is the distance 0.1 us after the edge, in percent of the tap's 63.4 mV step, with at most 10 % allowed. The worst distance over the following 2 us is printed beside it (`signoff run signoff/lim_div.toml -j 2`, extracted divider).
+
+| Corner | To 1.10 V, at 0.1 us | To 1.10 V, worst | To 1.36 V, at 0.1 us | To 1.36 V, worst |
+| --- | --- | --- | --- | --- |
+| tt | 1.99 % | 3.48 % | 2.30 % | 4.06 % |
+| ss_cold | 0.42 % | 0.54 % | 0.08 % | 1.04 % |
+| ff_hot | 5.38 % | 9.45 % | 4.89 % | 6.26 % |
+
+On the previous divider, with only its 0.65 pF from TAP to VSS, the same testbench gave 26.1 and 28.5 % at tt, 20.3 and 18.5 % at ss_cold and 38.8 and 35.3 % at ff_hot at 0.1 us (its schematic, through a copy of the configuration pointing at it). The distance that remains grows over the first microsecond after the edge, most at ff_hot (-3.4 mV at 0.1 us, -6.0 mV at 1 us). It comes from the OTA rather than the divider. The ideal source keeps VOUT off the balance, so the OTA drives the shunt gate to a rail, its tail replica follows the gate, and the tail couples into TAP through the input pair. It decays with the tap's time constant, about 13 us.
+
+### The drawn divider in the macro
+
+The macro's configuration simulates the divider from its extraction. The wake from an empty store at 0 dBm with 20 uA, and RF returning onto a store at 1.2 V, now end in the band at every corner (extracted stage, shunt, OTA, divider and clamp, the other blocks from their schematics, one corner at a time). The figures below come from the `wake` testbench's own command, run through a copy of the configuration with a 120 minute time-out, because on the shared machine the run from an empty store alone took about 28 minutes and `signoff sim signoff/hilwatt.toml wake` stops a run at 30.
+
+| Corner | From empty: peak, cycle means over the last 2 us | Return: peak, cycle means over the last 2 us | awake |
+| --- | --- | --- | --- |
+| tt | 1.422 V, 1.2002 to 1.2035 V | 1.523 V, 1.2225 to 1.2234 V | 1 |
+| ss_cold | 1.512 V, 1.2065 to 1.2088 V | 1.513 V, 1.2284 to 1.2287 V | 1 |
+| ff_hot | 1.202 V, 1.1973 to 1.2018 V | 1.573 V, 1.2188 to 1.2200 V | 1 |
+
+With the previous divider extracted, the wake from empty had ended at 1.1382 to 1.1639 V at ss_cold (see the note "Limiter divider's tap slow to recover after a wake"). The store still ends the wake from empty 18 to 20 mV under the level at which the return settles. During the ramp from 0 V the OTA is not yet biased, its pairs couple more of VDD into TAP than at the balance, and TAP ends the ramp 16 to 24 mV above the ratio. The loop then holds TAP at the reference, and VOUT rises back at 1 to 3 mV/us while the error drains through the upper arm into the plates on VDD. `signoff sim signoff/hilwatt.toml loop --corner tt --samples 0 -j 1` gives pm_deg 67.26 (67.26, 69.05 and 71.83 deg at the three loop points), step_rings 0 and step_gap_pp 1.69. At ff_hot the same testbench gives pm_deg 62.72 (62.72, 64.20 and 64.60 deg), step_rings 1 (the row allows one), step_overshoot_pct 24.32 and step_gap_pp 5.16. The previous extracted divider had given 58.97 deg at tt and 49.76 deg at ff_hot.
 
 ### Operating points with the drawn divider
 
@@ -96,7 +122,7 @@ With the divider extracted, the limiter's rows move as below from the results ta
 | `iq` (uA) | 1.144 | 0.6666 | 1.776 |
 | limreg VOUT (V) | 1.2309 | 1.2352 | 1.2281 |
 
-A figure in parentheses is the table's, where it differs. The phase margin at ff_hot drops by 0.4 deg, still above 45 deg.
+A figure in parentheses is the table's, where it differs. The phase margin at ff_hot drops by 0.4 deg, still above 45 deg. These figures were taken before the divider had its tap plates.
 
 ## Limiter clamp
 
