@@ -200,6 +200,11 @@ The fourth review read the landed limiter, its testbenches and the drawn stage. 
      - medium
      - A run is awake only when every cycle mean of VOUT over its last 2 us lies within 1.14 to 1.26 V and PG is high throughout them. The returns after RF comes back run 3.2 us instead of 2.5 us, so that their last 2 us begin after the first overshoot. The returns after a sag run as their own testbench, ``wake_sag``, one run for each sag level, with the project rows ``sag_wake`` and ``sag_stress``.
      - ``tests/test_wake.py`` holds the judgement to synthetic runs: one cycle mean at 1.28 V 0.8 us into the span, one at 1.11 V, and PG low for 10 ns each fail it, and a run that overshoots before the span passes. At tt the return after the sag to 0.16 V had been in the band from 1.0 us of its 2.55 us, so it failed the new judgement until the returns were lengthened.
+   * - L4
+     - The clamp's trickle stack was eight pfet_01v8 of W=0.42 L=20, where the kit's model bin puts the effective pclm at zero. In CI, ngspice refused mismatch sample 22 of ``limreg`` at ss_cold ("Pclm = -0.00102272 is not positive"), so ``boost_settled`` and ``limiter_load_mismatch`` failed on it.
+     - high
+     - Sixteen devices of W=0.42 L=10 in the same bin (effective pclm about 0.35), each inner node with a 6.5 by 8 um MIM capacitor to VDD (note "Trickle stack on a model bin without channel-length modulation").
+     - ``signoff run signoff/lim_clamp.toml -j 2``: SIGNOFF PASS. ``signoff sim signoff/hilwatt.toml limreg --corner ss_cold --samples 30 -j 2`` (drawn clamp): sample 22 prints 1.22821 V, and 29 of 30 samples print 1.22784 to 1.23935 V with the boost off. Sample 27 balances at 1.22441 V, under the testbench's grid, which starts at 1.225 V, so it prints nothing. ``clamp_slew`` (schematic) gives the sense diode 7.72, 5.00 and 11.71 nA (tt, ss_cold, ff_hot) against 7.86, 5.63 and 11.60 nA, and firing points within 5 mV of the old stack's. ``wake_sag`` at ss_cold and ff_hot and ``wake`` at ss_cold keep every limiter node within 0.281 V of the rails. The return after the sag to 0.1 V at ff_hot and the wake from empty at ss_cold are not awake, with either stack.
    * - E4
      - In the sag to 0.1 V the clamp's sense node S went 0.61 V below VSS and the trickle stack's inner nodes up to 0.64 V above VOUT, and G reached -0.31 V at ss_cold.
      - medium
