@@ -285,22 +285,22 @@ The clean-clone CI run of the mends above failed, and its findings were mended i
      - Severity
      - Fix
      - Test or run, and result
-   * - C1
+   * - CI1
      - ``wake`` and ``loop`` at tt stopped at the sign-off's 30-minute limit, so ``function``, ``function_tt``, ``wake_stress``, ``loop_stability`` and the rows after them had no figure. Every ngspice run of the Python testbenches ran on two threads, which doubled its CPU time for no gain in speed, so the eight workers loaded the machine twice over.
      - high
      - Every simulation of the Python testbenches runs on one thread. The wake testbench runs only the wake from empty, at 20 points a carrier cycle, and the return onto a resting store is the sag testbench's level of 1.2 V. The load steps are their own testbench, ``loadstep``, a run for each loop point.
      - A 0.3 us piece of the wake at tt took 46 s of CPU on one thread and 100 s on two (51 s of wall time). On one core of a busy machine, ``wake`` at tt took 22 minutes (awake, cycle means 1.1469 to 1.1720 V on the schematic divider), ``loop`` at ff_hot 15.5 minutes (56.66 deg) and ``loadstep`` at ff_hot and 0 dBm 12.4 minutes.
-   * - C2
+   * - CI2
      - ``rf`` at tt, -14 dBm and 3 uA printed nothing, so ``weak_vout`` and ``weak_pg`` failed. The trial next to the balance read +6.6 nA against +40.2 nA before, in every extension.
      - high
      - The held store's current is averaged over whole time steps, where the trapezoidal rule's ringing cancels (note "Held store's current read through the integrator's ringing").
      - ``tests/test_harvest.py`` holds a 40 nA mean under a 660 uA alternation. ``signoff sim signoff/hilwatt.toml rf --corner tt --at prf_dbm=-14 --at rload=1e12 --at iload=3e-6``: 1.22749 V, PG high, in 9.9 minutes.
-   * - C3
-     - ``limreg`` printed nothing for mismatch sample 22 at ss_cold, so ``boost_settled`` and ``limiter_load_mismatch`` failed. ngspice refused the run because one device of the clamp's trickle stack had a negative ``pclm``.
+   * - CI3
+     - ``limreg`` printed nothing for mismatch sample 22 at ss_cold (case L4), and with the new trickle stack nothing for sample 27, which balanced at 1.22441 V, below the testbench's grid of held stores from 1.225 V. ``boost_settled`` and ``limiter_load_mismatch`` failed on them.
      - high
-     - The trickle stack is built from devices whose model bin is sound (note "Limiter clamp's trickle stack on a model bin with no output resistance"). A sample that balanced at 1.2244 V, below the testbench's grid of held stores, is now inside the grid, which starts at 1.200 V.
-     - ``limreg`` over the 30 samples at ss_cold prints every sample with the new stack.
-   * - C4
+     - The grid starts at 1.200 V.
+     - RESULT_CI3
+   * - CI4
      - In the CI run the sag to 0.1 V at tt stopped on "Timestep too small". On one thread it completed, but the return after it ended at 1.1279 to 1.1584 V over its last 2 us on the schematic divider, under the band.
      - high
      - The limiter divider is compensated, so that its tap follows a fast store at the resistor ratio, and the drawn divider is simulated from its extraction in the macro (note "Limiter divider's tap slow to recover after a wake").
