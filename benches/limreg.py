@@ -42,15 +42,25 @@ def probe(path, model):
 
 def balance(volts, drawn, supplied):
     """Store voltage at which the current drawn by the load and the limiter meets the rectifier's, by
-    interpolating the logarithm of the drawn current between grid points, or None outside the grid."""
+    interpolating the logarithm of the drawn current between grid points, or None outside the grid.
+
+    Below the knee the drawn current is the load's and the bias's, and operating points there may
+    differ by a few tenths of a microamp from one store to the next, so the current must rise only
+    from the last point under the rectifier's current on, and no earlier point may reach it."""
     volts, drawn = np.asarray(volts, dtype=float), np.asarray(drawn, dtype=float)
     if volts.shape != drawn.shape or len(volts) < 2 or np.any(np.diff(volts) <= 0) or not np.all(np.isfinite(drawn)):
         raise harvest.BenchError("the limiter's current needs a rising grid of two or more finite points")
-    if np.any(drawn <= 0) or np.any(np.diff(drawn) < 0):
-        raise harvest.BenchError("the limiter's current must be positive and rise with the store")
-    if not drawn[0] <= supplied <= drawn[-1]:
+    if np.any(drawn <= 0):
+        raise harvest.BenchError("the limiter's current must be positive")
+    below = np.flatnonzero(drawn < supplied)
+    last = int(below[-1]) if len(below) else -1
+    if np.any(drawn[:max(last, 0)] >= supplied):
+        raise harvest.BenchError("the limiter's current meets the rectifier's more than once on the grid")
+    if np.any(np.diff(drawn[max(last, 0):]) < 0):
+        raise harvest.BenchError("the limiter's current must rise with the store above the balance")
+    if last == len(drawn) - 1 or (last < 0 and drawn[0] > supplied):
         return None
-    upper = int(np.searchsorted(drawn, supplied))
+    upper = last + 1
     if upper == 0:
         return float(volts[0])
     low, high = np.log(drawn[upper - 1]), np.log(drawn[upper])

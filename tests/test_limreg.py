@@ -48,3 +48,19 @@ def test_boost_device_is_found_by_its_nodes():
         limreg.boost_device(devices[:1])
     with pytest.raises(harvest.BenchError, match="2 devices"):
         limreg.boost_device([devices[1], devices[1]])
+
+
+def test_balance_passes_over_a_ripple_below_the_knee():
+    print("balance: operating points 0.4 uA apart below the knee, the crossing at 190 uA above it")
+    volts = np.arange(1.200, 1.2301, 0.0025)
+    drawn = np.array([22.24, 22.25, 22.62, 22.25, 22.64, 22.65, 22.66, 22.69, 22.79, 23.18, 25.69, 426.8, 1455.0]) * 1e-6
+    level = limreg.balance(volts, drawn, 190e-6)
+    assert 1.2250 < level < 1.2275
+
+
+def test_balance_refuses_a_fall_above_the_balance_and_a_second_crossing():
+    volts = [1.22, 1.23, 1.24, 1.25]
+    with pytest.raises(harvest.BenchError, match="above the balance"):
+        limreg.balance(volts, [20e-6, 30e-6, 60e-6, 50e-6], 40e-6)
+    with pytest.raises(harvest.BenchError, match="more than once"):
+        limreg.balance(volts, [20e-6, 45e-6, 30e-6, 60e-6], 40e-6)
