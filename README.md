@@ -112,7 +112,7 @@ make rf
 make test
 ```
 
-`make signoff` runs the whole sign-off, and `.ci/run` does what CI does: it checks for the Debian packages it needs and installs only the missing ones, makes `build/venv`, draws the layouts with `make layout`, runs `make test`, runs `signoff run` on every drawn block's configuration and then on `signoff/hilwatt.toml`, and prints `signoff/pending`. The sign-off runs eight testbenches at a time on 8 cores, and every Python testbench runs one simulation at a time (`pool` in the configuration), so no more than eight simulations share the machine. The whole run is longer than the 30 minutes that CI aims at. In the one clean-clone run of `.ci/run` made on the circuit as it stands (empty HOME, 8 cores, with other simulations sharing the machine for part of it), the drawn blocks' configurations took 55 s together, and `signoff run signoff/hilwatt.toml` had run for 53 minutes and was still in the limiter's mismatch samples and the sag testbench at ff_hot when it was stopped, before the planted faults. Its longest testbench is `wake`, whose 10 us wake from empty took 26 minutes a corner in that run, with the return onto a resting store after it, and next come `model`, `loop` and the 60 mismatch samples of `limreg`. The checks of the design review are `make review-r1`, `make review-r6`, `make review-r8`, `make review-e2`, `make review-e3` and `make review-e7`, recorded in the Design review. `make crossings` runs the blocks' short testbenches at the crossings of the specification's ranges, recorded in "Crossings", `make weak-margin` runs the weak rows below their input power, `make resonance` reads the chip's input impedance and the match's resonance at every corner, `make weak-wake` records a wake from an empty store at -14 dBm with 3 uA (over an hour), `make bias-tempco` applies the bias resistor's temperature coefficient by hand (recorded in "Bias resistor temperature coefficient"), `make match` tunes the match again on the extracted stage, `make model-curves` runs the `model` testbench at every corner and writes the datasheet's model curves, loss budget and agreement table, and `make wake-plot` writes the datasheet's wake plots.
+`make signoff` runs the whole sign-off, and `.ci/run` does what CI does: it checks for the Debian packages it needs and installs only the missing ones, makes `build/venv`, draws the layouts with `make layout`, runs `make test`, runs `signoff run` on every drawn block's configuration and then on `signoff/hilwatt.toml`, and prints `signoff/pending`. The sign-off runs eight testbenches at a time on 8 cores, and every Python testbench runs one simulation at a time (`pool` in the configuration), so no more than eight simulations share the machine. The whole run is far longer than the 30 minutes that CI aims at. In the clean-clone run of `.ci/run` at commit 37d97f6 (empty HOME, 8 cores, other simulations sharing the machine for part of it) the whole run took 79 minutes: the drawn blocks' configurations 77 s together, and `signoff run signoff/hilwatt.toml` 4619 s. Its testbench runs added up to about 535 minutes of simulation: `rf` 135 minutes over its 15 runs, `loadstep` 98 over 6, `wake_sag` 75 over 12, `limreg` 63 over 60 (in that run 23 samples stopped early on a fault of the testbench, mended since), `wake` 62 over 3 (about 21 minutes a corner, the longest single run), `model` 57 and `loop` 44 over 3 each. That run ended SIGNOFF FAIL on the rows `boost_settled` and `limiter_load_mismatch` alone, whose testbench was then mended and run again on its own (`signoff sim signoff/hilwatt.toml limreg --corner ss_cold,ff_hot --samples 30`), and every other row was met. The checks of the design review are `make review-r1`, `make review-r6`, `make review-r8`, `make review-e2`, `make review-e3` and `make review-e7`, recorded in the Design review. `make crossings` runs the blocks' short testbenches at the crossings of the specification's ranges, recorded in "Crossings", `make weak-margin` runs the weak rows below their input power, `make resonance` reads the chip's input impedance and the match's resonance at every corner, `make weak-wake` records a wake from an empty store at -14 dBm with 3 uA (over an hour), `make bias-tempco` applies the bias resistor's temperature coefficient by hand (recorded in "Bias resistor temperature coefficient"), `make match` tunes the match again on the extracted stage, `make model-curves` runs the `model` testbench at every corner and writes the datasheet's model curves, loss budget and agreement table, and `make wake-plot` writes the datasheet's wake plots.
 
 ## Layout of the repository
 
