@@ -204,7 +204,7 @@ The fourth review read the landed limiter, its testbenches and the drawn stage. 
      - The clamp's trickle stack was eight pfet_01v8 of W=0.42 L=20, where the kit's model bin puts the effective pclm at zero. In CI, ngspice refused mismatch sample 22 of ``limreg`` at ss_cold ("Pclm = -0.00102272 is not positive"), so ``boost_settled`` and ``limiter_load_mismatch`` failed on it.
      - high
      - Sixteen devices of W=0.42 L=10 in the same bin (effective pclm about 0.35), each inner node with a 6.5 by 8 um MIM capacitor to VDD (note "Trickle stack on a model bin without channel-length modulation").
-     - ``signoff run signoff/lim_clamp.toml -j 2``: SIGNOFF PASS. ``signoff sim signoff/hilwatt.toml limreg --corner ss_cold --samples 30 -j 2`` (drawn clamp): sample 22 prints 1.22821 V, and 29 of 30 samples print 1.22784 to 1.23935 V with the boost off. Sample 27 balances at 1.22441 V, under the testbench's grid, which starts at 1.225 V, so it prints nothing. ``clamp_slew`` (schematic) gives the sense diode 7.72, 5.00 and 11.71 nA (tt, ss_cold, ff_hot) against 7.86, 5.63 and 11.60 nA, and firing points within 5 mV of the old stack's. ``wake_sag`` at ss_cold and ff_hot and ``wake`` at ss_cold keep every limiter node within 0.281 V of the rails. The return after the sag to 0.1 V at ff_hot and the wake from empty at ss_cold are not awake, with either stack.
+     - ``signoff run signoff/lim_clamp.toml -j 2``: SIGNOFF PASS. ``signoff sim signoff/hilwatt.toml limreg --corner ss_cold --samples 30 -j 2`` (drawn clamp): sample 22 prints 1.22821 V, and 29 of 30 samples print 1.22784 to 1.23935 V with the boost off. Sample 27 balanced at 1.22441 V, under the testbench's grid, which then started at 1.225 V, so it printed nothing (case CI3). ``clamp_slew`` (schematic) gives the sense diode 7.72, 5.00 and 11.71 nA (tt, ss_cold, ff_hot) against 7.86, 5.63 and 11.60 nA, and firing points within 5 mV of the old stack's. ``wake_sag`` at ss_cold and ff_hot and ``wake`` at ss_cold keep every limiter node within 0.281 V of the rails. The return after the sag to 0.1 V at ff_hot and the wake from empty at ss_cold are not awake, with either stack.
    * - E4
      - In the sag to 0.1 V the clamp's sense node S went 0.61 V below VSS and the trickle stack's inner nodes up to 0.64 V above VOUT, and G reached -0.31 V at ss_cold.
      - medium
@@ -299,7 +299,7 @@ The clean-clone CI run of the mends above failed, and its findings were mended i
      - ``limreg`` printed nothing for mismatch sample 22 at ss_cold (case L4), and with the new trickle stack nothing for sample 27, which balanced at 1.22441 V, below the testbench's grid of held stores from 1.225 V. ``boost_settled`` and ``limiter_load_mismatch`` failed on them.
      - high
      - The grid starts at 1.200 V.
-     - RESULT_CI3
+     - In the clean-clone CI run (commit 37d97f6) the wider grid showed operating points below the knee that differ by tenths of a microamp from one held store to the next, which the testbench took for a limiter current that does not rise, and 23 of the 60 samples printed nothing. The current now has to rise only from the balance up (``tests/test_limreg.py``). ``signoff sim signoff/hilwatt.toml limreg --corner ss_cold,ff_hot --samples 30``: all 30 samples at ss_cold balance at 1.22549 to 1.23952 V with the boost off, and 29 at ff_hot at 1.22087 to 1.23267 V with at most 0.00009 uA of boost. In sample 30 at ff_hot one held store of the fine grid (1.2297 V) lands on an operating point where the limiter draws 28 uA between neighbours at 1.10 and 1.29 mA, so that sample prints nothing, and ``boost_settled`` stays open in ``signoff/pending``.
    * - CI4
      - In the CI run the sag to 0.1 V at tt stopped on "Timestep too small". On one thread it completed, but the return after it ended at 1.1279 to 1.1584 V over its last 2 us on the schematic divider, under the band.
      - high
