@@ -299,7 +299,7 @@ The clean-clone CI run of the mends above failed, and its findings were mended i
      - ``limreg`` printed nothing for mismatch sample 22 at ss_cold (case L4), and with the new trickle stack nothing for sample 27, which balanced at 1.22441 V, below the testbench's grid of held stores from 1.225 V. ``boost_settled`` and ``limiter_load_mismatch`` failed on them.
      - high
      - The grid starts at 1.200 V.
-     - In the clean-clone CI run (commit 37d97f6) the wider grid showed operating points below the knee that differ by tenths of a microamp from one held store to the next, which the testbench took for a limiter current that does not rise, and 23 of the 60 samples printed nothing. The current now has to rise only from the balance up (``tests/test_limreg.py``). ``signoff sim signoff/hilwatt.toml limreg --corner ss_cold,ff_hot --samples 30``: all 30 samples at ss_cold balance at 1.22549 to 1.23952 V with the boost off, and 29 at ff_hot at 1.22087 to 1.23267 V with at most 0.00009 uA of boost. In sample 30 at ff_hot the operating points of the fine grid, taken in turn, land with the limiter off (24 to 28 uA) at six of its eleven held stores and on (0.95 to 1.42 mA) at the others, while the same stores taken alone draw 2.34 to 2.37 mA. The limiter has a second operating point there, so that sample prints nothing, and ``boost_settled`` stays open in ``signoff/pending`` until it is known whether the second state is the circuit's.
+     - In the clean-clone CI run (commit 37d97f6) the wider grid showed operating points below the knee that differ by tenths of a microamp from one held store to the next, which the testbench took for a limiter current that does not rise, and 23 of the 60 samples printed nothing. The current now has to rise only from the balance up (``tests/test_limreg.py``). ``signoff sim signoff/hilwatt.toml limreg --corner ss_cold,ff_hot --samples 30``: all 30 samples at ss_cold balance at 1.22549 to 1.23952 V with the boost off, and 29 at ff_hot at 1.22087 to 1.23267 V with at most 0.00009 uA of boost. In sample 30 at ff_hot the operating points of the fine grid, taken in turn, land with the limiter off (24 to 28 uA) at six of its eleven held stores and on (0.95 to 1.42 mA) at the others, while three of the same stores taken alone (1.23404 to 1.23454 V) draw 2.34 to 2.37 mA. The limiter has a second operating point there, so that sample prints nothing, and ``boost_settled`` stays open in ``signoff/pending`` until it is known whether the second state is the circuit's.
    * - CI4
      - In the CI run the sag to 0.1 V at tt stopped on "Timestep too small". On one thread it completed, but the return after it ended at 1.1279 to 1.1584 V over its last 2 us on the schematic divider, under the band.
      - high
