@@ -150,6 +150,43 @@ def run_spice(netlist, folder, name, analysis, alters=(), minutes=40, write=True
     return (read_raw(raw) if write else None), text
 
 
+def sweep_points(volts):
+    """Start, stop and step of a DC sweep through a list of evenly spaced voltages, in its order."""
+    volts = [float(volt) for volt in volts]
+    if len(volts) < 2 or not all(math.isfinite(volt) for volt in volts):
+        raise BenchError("a sweep needs two or more finite voltages")
+    step = (volts[-1] - volts[0]) / (len(volts) - 1)
+    if abs(step) < 1e-12 * max(abs(volt) for volt in volts) \
+            or any(abs((after - before) - step) > 1e-3 * abs(step) for before, after in zip(volts, volts[1:])):
+        raise BenchError("a sweep needs evenly spaced voltages, a trillionth of their size apart or more, that all rise or all fall")
+    return volts[0], volts[-1], step
+
+
+def held_sweep(netlist, folder, name, volts, vectors, alters=()):
+    """{vector: array at each voltage} of a deck whose store is held by VHOLD, at each voltage in turn.
+
+    The voltages, two or more and evenly spaced, are one DC sweep of VHOLD, each point starting from
+    the one before, as the store would move. Vectors are ngspice's names, as i(vhold)."""
+    volts = [float(volt) for volt in volts]
+    start, stop, step = sweep_points(volts)
+    saves = "\n".join(f".save {vector}" for vector in vectors)
+    # The sweep's end is taken a thousandth of a step further, so that rounding keeps the last point
+    beyond = stop + 1e-3 * step
+    waves, _ = run_spice(f"{netlist}\n{saves}", folder, name, f"dc vhold {start:.15g} {beyond:.15g} {step:.15g}", alters)
+    swept = waves.get("v-sweep", waves.get("v(v-sweep)"))
+    if swept is None or not len(volts) <= len(swept) <= len(volts) + 1 \
+            or np.max(np.abs(swept[:len(volts)] - np.array(volts))) > 1e-3 * abs(step):
+        raise BenchError(f"{name} swept {0 if swept is None else len(swept)} points, not the {len(volts)} stores asked for")
+    found = {}
+    for vector in vectors:
+        # the raw file names a device's saved current i(@...)
+        written = [key for key in (vector.lower(), f"i({vector.lower()})") if key in waves]
+        if not written:
+            raise BenchError(f"{name} wrote no vector {vector}")
+        found[vector] = waves[written[0]][:len(volts)]
+    return found
+
+
 def bench_header():
     """The signoff header and the cells under test, then the parent blocks."""
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
@@ -307,6 +344,7 @@ def save_lines(devices, extra=()):
 TRIAL_CYCLES, AVERAGED, EXTEND_CYCLES, EXTENSIONS = 300, 100, 600, 4
 SCALED_RANGE = 1.5
 SETTLE_SHARE = 1e-3
+LONE_APPROACH = 1e-3
 
 
 class HeldStore:
@@ -323,19 +361,16 @@ class HeldStore:
         self.trials, self.runs = [], 0
 
     def demand(self, volts):
-        """Current the held store supplies with RF off at each voltage, from an operating point each,
-        with the bias steered to its running state."""
+        """Current the held store supplies with RF off at each of a list of evenly spaced voltages, by one
+        DC sweep in the list's order, with the bias steered to its running state."""
         self.runs += 1
-        netlist, _ = macro_deck("load curve", self.header, {}, [".save i(vhold)"], TRIAL_CYCLES * self.period, rf_on=0,
+        netlist, _ = macro_deck("load curve", self.header, {}, [], TRIAL_CYCLES * self.period, rf_on=0,
                                 hold=volts[0], carrier=self.carrier)
         netlist += f"\n.nodeset v(xdut.ok)={max(volts):.6f}"
-        steps = " ".join(f"{volt:.12g}" for volt in volts)
-        analysis = f"foreach level {steps}\nalter vhold dc = $level\nop\nprint i(vhold)\nend"
-        _, log = run_spice(netlist, self.folder, f"{self.prefix}load{self.runs}", analysis, self.fixes, write=False)
-        found = [-float(value) for value in re.findall(r"^i\(vhold\) = (\S+)", log, re.M)]
-        if len(found) != len(volts):
-            raise BenchError(f"the load curve gave {len(found)} currents for {len(volts)} voltages")
-        return found
+        # A lone voltage is reached from a millivolt below, as the load curve's sweeps rise
+        swept = volts if len(volts) > 1 else [volts[0] - LONE_APPROACH, volts[0]]
+        found = held_sweep(netlist, self.folder, f"{self.prefix}load{self.runs}", swept, ["i(vhold)"], self.fixes)
+        return [-float(amps) for amps in found["i(vhold)"][-len(volts):]]
 
     def start_levels(self, precharge):
         """Rectifier nodes from the settled trial nearest the precharge, scaled to it, or at thirds.
@@ -401,12 +436,15 @@ def crossing(volts, surplus):
     return None
 
 
-def zoom(surplus_at, low, high, points=21, rounds=7):
-    """Store voltage where a falling surplus crosses zero, by sampling ever narrower intervals.
+def zoom(surplus_at, low, high, points=21, rounds=7, resolution=1e-9):
+    """Store voltage where a falling surplus crosses zero, by sampling ever narrower intervals, until
+    the rounds are done or the interval is within the resolution in volts.
 
     surplus_at takes a list of voltages and returns the surplus at each. Returns None where the
     first interval holds no crossing."""
     for _ in range(rounds):
+        if high - low <= resolution:
+            break
         volts = [low + (high - low) * index / (points - 1) for index in range(points)]
         found = crossing(volts, surplus_at(volts))
         if found is None:
