@@ -150,43 +150,6 @@ def run_spice(netlist, folder, name, analysis, alters=(), minutes=40, write=True
     return (read_raw(raw) if write else None), text
 
 
-def sweep_points(volts):
-    """Start, stop and step of a DC sweep through a list of evenly spaced voltages, in its order."""
-    volts = [float(volt) for volt in volts]
-    if len(volts) < 2 or not all(math.isfinite(volt) for volt in volts):
-        raise BenchError("a sweep needs two or more finite voltages")
-    step = (volts[-1] - volts[0]) / (len(volts) - 1)
-    if abs(step) < 1e-12 * max(abs(volt) for volt in volts) \
-            or any(abs((after - before) - step) > 1e-3 * abs(step) for before, after in zip(volts, volts[1:])):
-        raise BenchError("a sweep needs evenly spaced voltages, a trillionth of their size apart or more, that all rise or all fall")
-    return volts[0], volts[-1], step
-
-
-def held_sweep(netlist, folder, name, volts, vectors, alters=()):
-    """{vector: array at each voltage} of a deck whose store is held by VHOLD, at each voltage in turn.
-
-    The voltages, two or more and evenly spaced, are one DC sweep of VHOLD, each point starting from
-    the one before, as the store would move. Vectors are ngspice's names, as i(vhold)."""
-    volts = [float(volt) for volt in volts]
-    start, stop, step = sweep_points(volts)
-    saves = "\n".join(f".save {vector}" for vector in vectors)
-    # The sweep's end is taken a thousandth of a step further, so that rounding keeps the last point
-    beyond = stop + 1e-3 * step
-    waves, _ = run_spice(f"{netlist}\n{saves}", folder, name, f"dc vhold {start:.15g} {beyond:.15g} {step:.15g}", alters)
-    swept = waves.get("v-sweep", waves.get("v(v-sweep)"))
-    if swept is None or not len(volts) <= len(swept) <= len(volts) + 1 \
-            or np.max(np.abs(swept[:len(volts)] - np.array(volts))) > 1e-3 * abs(step):
-        raise BenchError(f"{name} swept {0 if swept is None else len(swept)} points, not the {len(volts)} stores asked for")
-    found = {}
-    for vector in vectors:
-        # the raw file names a device's saved current i(@...)
-        written = [key for key in (vector.lower(), f"i({vector.lower()})") if key in waves]
-        if not written:
-            raise BenchError(f"{name} wrote no vector {vector}")
-        found[vector] = waves[written[0]][:len(volts)]
-    return found
-
-
 def bench_header():
     """The signoff header and the cells under test, then the parent blocks."""
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
@@ -342,9 +305,11 @@ def save_lines(devices, extra=()):
 # Held-store trials
 
 TRIAL_CYCLES, AVERAGED, EXTEND_CYCLES, EXTENSIONS = 300, 100, 600, 4
+# 40 points a carrier cycle. At 20 the trials took 57 % of the time, but the PCE into 33 kohm moved
+# from 42.72 to 42.54 % at -10 dBm and from 17.18 to 18.22 % at -14 dBm (tt, the model testbench)
+TRIAL_POINTS = 40
 SCALED_RANGE = 1.5
 SETTLE_SHARE = 1e-3
-LONE_APPROACH = 1e-3
 
 
 class HeldStore:
@@ -352,7 +317,7 @@ class HeldStore:
     limiter, monitor and bias draw there with RF off."""
 
     def __init__(self, header, fixes, saves, folder, reference, carrier=FREQUENCY, rf_on=1, prefix="",
-                 cycles=TRIAL_CYCLES, points_per_cycle=40):
+                 cycles=TRIAL_CYCLES, points_per_cycle=TRIAL_POINTS):
         self.header, self.fixes, self.folder = header, fixes, Path(folder)
         self.cycles, self.points_per_cycle = cycles, points_per_cycle
         self.saves = [*saves, ".save i(vhold)"]
@@ -361,16 +326,33 @@ class HeldStore:
         self.trials, self.runs = [], 0
 
     def demand(self, volts):
-        """Current the held store supplies with RF off at each of a list of evenly spaced voltages, by one
-        DC sweep in the list's order, with the bias steered to its running state."""
+        """Current the held store supplies with RF off at each voltage, from an operating point each,
+        with the bias steered to its running state.
+
+        Operating points in turn, not a DC sweep: under the sign-off's simulator settings
+        (ngbehavior=hsa) nearly every point of a sweep of the load curve started gmin stepping
+        afresh, and 21 points took 34 s against 19 s as operating points (ss_cold, -14 dBm)."""
         self.runs += 1
-        netlist, _ = macro_deck("load curve", self.header, {}, [], TRIAL_CYCLES * self.period, rf_on=0,
+        netlist, _ = macro_deck("load curve", self.header, {}, [".save i(vhold)"], TRIAL_CYCLES * self.period, rf_on=0,
                                 hold=volts[0], carrier=self.carrier)
         netlist += f"\n.nodeset v(xdut.ok)={max(volts):.6f}"
-        # A lone voltage is reached from a millivolt below, as the load curve's sweeps rise
-        swept = volts if len(volts) > 1 else [volts[0] - LONE_APPROACH, volts[0]]
-        found = held_sweep(netlist, self.folder, f"{self.prefix}load{self.runs}", swept, ["i(vhold)"], self.fixes)
-        return [-float(amps) for amps in found["i(vhold)"][-len(volts):]]
+        steps = " ".join(f"{volt:.12g}" for volt in volts)
+        analysis = f"foreach level {steps}\nalter vhold dc = $level\nop\nprint i(vhold)\nend"
+        _, log = run_spice(netlist, self.folder, f"{self.prefix}load{self.runs}", analysis, self.fixes, write=False)
+        found = [-float(value) for value in re.findall(r"^i\(vhold\) = (\S+)", log, re.M)]
+        if len(found) != len(volts):
+            raise BenchError(f"the load curve gave {len(found)} currents for {len(volts)} voltages")
+        return found
+
+    def meet(self, ends, low, high):
+        """Store voltage between low and high at which the rectifier's line through one or two (volts, amps)
+        ends meets the load curve, within a nanovolt, or None where it does not, by bisection on
+        operating points in one ngspice run."""
+        self.runs += 1
+        netlist, _ = macro_deck("load curve meeting", self.header, {}, [".save i(vhold)"], TRIAL_CYCLES * self.period,
+                                rf_on=0, hold=low, carrier=self.carrier)
+        netlist += f"\n.nodeset v(xdut.ok)={high:.6f}"
+        return meet_by_bisection(netlist, self.folder, f"{self.prefix}meet{self.runs}", ends, low, high, self.fixes)
 
     def start_levels(self, precharge):
         """Rectifier nodes from the settled trial nearest the precharge, scaled to it, or at thirds.
@@ -428,6 +410,59 @@ class HeldStore:
 
 # Search
 
+MEET_RESOLUTION = 1e-9
+
+
+def bisection_script(ends, low, high, resolution=MEET_RESOLUTION):
+    """ngspice commands that find where the line through one or two (volts, amps) ends meets the current
+    drawn from the held store VHOLD, between low and high, by bisection. They print the surplus (line
+    less drawn current) at both ends and the final interval. The interval and the midpoint are kept
+    in the constants plot, which every operating point's plot can read."""
+    if not 1 <= len(ends) <= 2 or not low < high:
+        raise BenchError(f"a meeting needs one or two ends and a rising interval, not {ends} over {low} to {high}")
+    (v0, i0), (v1, i1) = (list(ends) * 2)[:2]
+    slope = 0.0 if v1 == v0 else (i1 - i0) / (v1 - v0)
+
+    def surplus(volts):
+        return f"{i0:.15g} + {slope:.15g} * ({volts} - {v0:.15g}) + i(vhold)"
+
+    rounds = max(1, math.ceil(math.log2((high - low) / resolution)))
+    return "\n".join([
+        "set numdgt=15",
+        # vectors assigned from another plot must exist in the constants plot first
+        "setplot const", "let surplus_low = 0", "let surplus_high = 0", "let lo = 0", "let hi = 0", "let mid = 0",
+        f"alter vhold dc = {low:.15g}", "op", f"let const.surplus_low = {surplus(f'{low:.15g}')}",
+        f"alter vhold dc = {high:.15g}", "op", f"let const.surplus_high = {surplus(f'{high:.15g}')}",
+        "setplot const", f"let lo = {low:.15g}", f"let hi = {high:.15g}",
+        f"repeat {rounds}",
+        "setplot const", "let mid = (lo + hi) / 2", "alter vhold dc = mid", "op",
+        f"let s = {surplus('const.mid')}",
+        "if s >= 0", "let const.lo = const.mid", "else", "let const.hi = const.mid", "end",
+        "end",
+        "setplot const", "print surplus_low surplus_high lo hi",
+    ])
+
+
+def read_bisection(log):
+    """Meeting voltage from the printed ends and interval of a bisection, or None where the surplus does not
+    fall through zero between the ends."""
+    found = {}
+    for name in ("surplus_low", "surplus_high", "lo", "hi"):
+        values = re.findall(rf"^{name} = (\S+)", log, re.M)
+        if len(values) != 1:
+            raise BenchError(f"the bisection printed {len(values)} values of {name}")
+        found[name] = float(values[0])
+    if not found["surplus_low"] >= 0 >= found["surplus_high"]:
+        return None
+    return (found["lo"] + found["hi"]) / 2
+
+
+def meet_by_bisection(netlist, folder, name, ends, low, high, alters=()):
+    """Run the bisection on a deck whose store is held by VHOLD; the meeting voltage or None."""
+    _, log = run_spice(netlist, folder, name, bisection_script(ends, low, high), alters, write=False)
+    return read_bisection(log)
+
+
 def crossing(volts, surplus):
     """Interval of a sampled, falling surplus that holds its sign change, or None."""
     for index in range(len(volts) - 1):
@@ -453,12 +488,23 @@ def zoom(surplus_at, low, high, points=21, rounds=7, resolution=1e-9):
     return (low + high) / 2
 
 
-def next_precharge(readings, demand, low, high):
+def zoom_meeting(demand):
+    """meet(ends, start, stop) for next_precharge, by zoom over demand, a load curve given at a list of
+    voltages: where the rectifier's line through one or two (volts, amps) ends meets it, or None."""
+    def meet(ends, start, stop):
+        return zoom(lambda volts: [supply - drawn for supply, drawn in zip(supply_line(ends, volts), demand(volts))],
+                    start, stop)
+    return meet
+
+
+def next_precharge(readings, demand, low, high, meet=None):
     """Next store voltage to try, or None where no balance lies between low and high.
 
     readings are (volts, surplus, supplied) of the trials so far: the current that the held store
     takes, and the rectifier's own current (surplus plus the load curve). demand gives the load
-    curve at a list of voltages. The rectifier gives less current the higher the store, so a flat
+    curve at a list of voltages, and meet(ends, start, stop), where given, finds in its place the
+    store voltage at which the rectifier's line through one or two ends meets the load curve
+    between start and stop (HeldStore.meet). The rectifier gives less current the higher the store, so a flat
     line through the reading nearest the balance crosses the load curve beyond it, and the next
     trial brackets the balance. Within the bracket the line runs through the two readings nearest
     the balance, and the bracket's middle is taken where it meets the load curve outside."""
@@ -469,8 +515,7 @@ def next_precharge(readings, demand, low, high):
     below = max(gaining, key=lambda reading: reading[0]) if gaining else None
     above = min(losing, key=lambda reading: reading[0]) if losing else None
 
-    def meeting(line, start, stop):
-        return zoom(lambda volts: [supply - drawn for supply, drawn in zip(line(volts), demand(volts))], start, stop)
+    meet = meet or zoom_meeting(demand)
 
     # Inside a bracket, on the line through its ends
     if below and above:
@@ -478,7 +523,7 @@ def next_precharge(readings, demand, low, high):
             raise BenchError(f"the store gains current at {below[0]:.6g} V but loses it at {above[0]:.6g} V, below that")
         nearest = sorted(readings, key=lambda reading: abs(reading[1]))[:2]
         ends = [(reading[0], reading[2]) for reading in nearest]
-        guess = meeting(lambda volts: supply_line(ends, volts), below[0], above[0])
+        guess = meet(ends, below[0], above[0])
         if guess is None or not below[0] < guess < above[0]:
             guess = (below[0] + above[0]) / 2
         return guess
@@ -487,11 +532,11 @@ def next_precharge(readings, demand, low, high):
     if above:
         if above[0] <= low:
             return None
-        guess = meeting(lambda volts: [above[2] for _ in volts], low, above[0])
+        guess = meet([(above[0], above[2])], low, above[0])
         return low if guess is None else guess
     if below[0] >= high:
         return None
-    guess = meeting(lambda volts: [below[2] for _ in volts], below[0], high)
+    guess = meet([(below[0], below[2])], below[0], high)
     return high if guess is None else guess
 
 

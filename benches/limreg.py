@@ -1,6 +1,7 @@
 """Limiter regulation bench: the macro's balance at 0 dBm and 20 uA, and the boost left on there"""
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -15,8 +16,7 @@ PRF_DBM, ILOAD = 0.0, 20e-6
 # over the few millivolts to the balance. The limiter's own current is read on a grid about it, from
 # 1.200 V because one sample at ss_cold balances at 1.2244 V.
 HELD_VOLTS = 1.225
-GRID_STEP = 0.0025
-GRID = np.arange(1.200, 1.2651, GRID_STEP)
+GRID = np.arange(1.200, 1.2651, 0.0025)
 TRIAL_CYCLES, TRIAL_POINTS = 200, 30
 SETTLE_AMPS = 10e-6
 
@@ -69,21 +69,22 @@ def balance(volts, drawn, supplied):
 
 
 def operating_points(header, fixes, folder, name, volts, vectors):
-    """{vector: [value at each voltage]} of the macro with RF off and the store held at each voltage in
-    the list's order, by one DC sweep.
+    """{vector: [value at each voltage]} of the macro with RF off and the store held at each voltage.
 
-    The boost comparator is steered towards its on state at the first voltage, as a catch from above
-    leaves it, and a sweep from the top of the grid down then brings each point to it as a falling
-    store does, so that a sample whose off point lies under the balance shows its boost on."""
+    The boost comparator is steered towards its on state, as a catch from above leaves it, so that
+    a sample whose off point lies under the balance shows its boost on."""
     netlist, _ = harvest.macro_deck("limiter at held stores", header, {}, [], 1e-9, rf_on=0, hold=volts[0])
     netlist += f"\n.nodeset v(xdut.ok)={max(volts):.6f} v({BOOST_ON[0]})={max(volts):.6f} v({BOOST_ON[1]})=0"
-    found = harvest.held_sweep(netlist, folder, name, volts, vectors, fixes)
-    return {vector: [float(value) for value in values] for vector, values in found.items()}
-
-
-def falling(top, bottom, step):
-    """Voltages from top down to bottom, both included, at most step apart."""
-    return np.linspace(top, bottom, int(np.ceil((top - bottom) / step - 1e-9)) + 1)
+    steps = " ".join(f"{volt:.9g}" for volt in volts)
+    analysis = f"foreach level {steps}\nalter vhold dc = $level\nop\nprint {' '.join(vectors)}\nend"
+    _, log = harvest.run_spice(netlist, folder, name, analysis, fixes, write=False)
+    found = {}
+    for vector in vectors:
+        values = re.findall(rf"^{re.escape(vector)} = (\S+)", log, re.M | re.I)
+        if len(values) != len(volts):
+            raise harvest.BenchError(f"{name} printed {len(values)} values of {vector} for {len(volts)} stores")
+        found[vector] = [float(value) for value in values]
+    return found
 
 
 def main():
@@ -104,26 +105,20 @@ def main():
         print(f"the held store at {HELD_VOLTS} V has not settled, so no figure is printed", file=sys.stderr)
         return 0
 
-    # Balance against the limiter's current on the grid, then on grids ten and a hundred times finer
-    # about it. Each is swept down from above the balance, with the boost steered on at its top, as
-    # a store falling onto the balance leaves it
-    grid, start = GRID, GRID[-1]
-    for round_name, step in (("grid", GRID_STEP), ("fine", GRID_STEP / 10), ("finest", GRID_STEP / 100)):
-        if round_name != "grid":
-            start = min(GRID[-1], level + 20 * step)
-            grid = falling(start, max(GRID[0], level - 20 * step), step)[::-1]
-        falls = list(grid[::-1])
-        drawn = [-amps for amps in operating_points(header, fixes, folder, round_name, falls, ["i(vhold)"])["i(vhold)"]]
-        level = balance(falls[::-1], drawn[::-1], trial["supplied"])
+    # Balance against the limiter's current on the grid, then on a grid ten times finer about it
+    grid = GRID
+    for round_name in ("grid", "fine"):
+        drawn = [-amps for amps in operating_points(header, fixes, folder, round_name, list(grid), ["i(vhold)"])["i(vhold)"]]
+        level = balance(grid, drawn, trial["supplied"])
         if level is None:
-            print(f"the rectifier's {trial['supplied'] * 1e6:.2f} uA meets the limiter outside {grid[0]:.6f} to "
-                  f"{grid[-1]:.6f} V, so no figure is printed", file=sys.stderr)
+            print(f"the rectifier's {trial['supplied'] * 1e6:.2f} uA meets the limiter outside {grid[0]:.5f} to "
+                  f"{grid[-1]:.5f} V, so no figure is printed", file=sys.stderr)
             return 0
+        step = (grid[1] - grid[0]) / 10
+        grid = level + step * np.arange(-5, 6)
 
-    # Boost current and flags at the balance, with the store fallen onto it from the last grid's top
-    falls = list(falling(start, level, GRID_STEP / 100))
-    swept = operating_points(header, fixes, folder, "balance", falls, ["i(vhold)", current, "v(pg)", "v(xdut.ok)"])
-    found = {vector: values[-1:] for vector, values in swept.items()}
+    # Boost current and flags at the balance
+    found = operating_points(header, fixes, folder, "balance", [level], ["i(vhold)", current, "v(pg)", "v(xdut.ok)"])
     boost, pg, ok = found[current][0], found["v(pg)"][0], found["v(xdut.ok)"][0]
     print(f"rectifier {trial['supplied'] * 1e6:.2f} uA at {HELD_VOLTS} V meets the limiter at {level:.5f} V, where it "
           f"draws {-found['i(vhold)'][0] * 1e6:.2f} uA, the boost passes {boost * 1e9:.3f} nA, PG {pg:.3f} V, "

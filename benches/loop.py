@@ -18,12 +18,16 @@ STEPPED = ["60 uA", "full load"]
 # Held stores below the knee, where the shunt is off and the load curve is the limiter's DC state
 HOLDS = (1.15, 1.22)
 SETTLE_SHARE = 0.01
-TRIAL_CYCLES, TRIAL_POINTS = 200, 30
+# 300 cycles, as the rf testbench's trials: in the clean-clone run at commit 37d97f6, 35 of the 36 trials
+# of 200 cycles at the loop points had not settled and ran 600 cycles more
+TRIAL_CYCLES, TRIAL_POINTS = 300, 30
 DIVIDER = 20 / 41
 
 # Load step of 5 uA with 1 ns edges, after a settling span, each level held for STEP_SPAN
 STEP_AMPS, EDGE = 5e-6, 1e-9
-SETTLE_SPAN, STEP_SPAN = 1.0e-6, 0.6e-6
+# The store starts from a held trial at the macro's balance, so half a microsecond settles it; the
+# step is refused where VOUT still drifts in the 0.2 us before it
+SETTLE_SPAN, STEP_SPAN = 0.5e-6, 0.6e-6
 STEP_POINTS = 20
 DRIFT_VOLTS = 0.5e-3
 BALANCE_SPAN = 2e-3
@@ -90,12 +94,22 @@ def printed(log, name):
         raise harvest.BenchError(f"ngspice printed {name} = {found[-1]!r}") from None
 
 
-def norton(trials):
-    """Short-circuit current and output resistance of the rectifier from two held trials (volts, supplied)."""
-    if len(trials) != 2 or trials[0][0] == trials[1][0]:
-        raise harvest.BenchError("the rectifier's output needs two trials at different voltages")
+def norton(trials, resolution=0.0):
+    """Short-circuit current and output resistance of the rectifier from two held trials (volts, supplied),
+    each settled within resolution amperes.
+
+    Where the fall in current from the lower store to the upper one is within twice the resolution,
+    the trials cannot tell the conductance, and the rectifier is taken as the line through their mean
+    with the largest conductance that they cannot see, twice the resolution over their spacing. At
+    0 dBm and ss_cold the rectifier's current changes by about 40 nA from 1.15 to 1.22 V, under the
+    trials' settling of about 0.4 uA."""
+    if len(trials) != 2 or trials[0][0] == trials[1][0] or resolution < 0:
+        raise harvest.BenchError("the rectifier's output needs two trials at different voltages and a resolution of zero or more")
     (v1, i1), (v2, i2) = sorted(trials)
     conductance = -(i2 - i1) / (v2 - v1)
+    if resolution > 0 and i1 - i2 <= 2 * resolution:
+        conductance = 2 * resolution / (v2 - v1)
+        return (i1 + i2) / 2 + conductance * (v1 + v2) / 2, 1 / conductance
     if not conductance > 0:
         raise harvest.BenchError(f"the rectifier gives more current at {v2:.3f} V than at {v1:.3f} V")
     return i1 + conductance * v1, 1 / conductance
@@ -175,7 +189,9 @@ def main():
         for volts in HOLDS:
             if store.measure(volts, allowed) is None:
                 raise harvest.BenchError(f"point {label}: the trial at {volts} V has not settled")
-        source, ohms = norton([(trial["volts"], trial["supplied"]) for trial in store.trials])
+        # Each trial settles within allowed and a thousandth of its own current
+        resolution = allowed + harvest.SETTLE_SHARE * max(abs(trial["surplus"]) for trial in store.trials)
+        source, ohms = norton([(trial["volts"], trial["supplied"]) for trial in store.trials], resolution)
 
         # Loop gain on that output
         _, log = harvest.run_spice(loop_deck(header, source, ohms, iload), folder, f"{tag}loop", LOOP_ANALYSIS, write=False)
@@ -196,9 +212,7 @@ def main():
         # store then drifted through the step. The balance is found on the macro's operating points
         # against the rectifier's line through the two trials.
         readings = [(trial["volts"], trial["supplied"]) for trial in store.trials]
-        balance = harvest.zoom(lambda volts: [supplied - drawn for supplied, drawn
-                                              in zip(harvest.supply_line(readings, volts), store.demand(volts))],
-                               vout - BALANCE_SPAN, vout + BALANCE_SPAN)
+        balance = store.meet(readings, vout - BALANCE_SPAN, vout + BALANCE_SPAN)
         if balance is None:
             raise harvest.BenchError(f"point {label}: the macro's balance lies more than {BALANCE_SPAN * 1e3:g} mV from {vout:.5f} V")
         held = store.measure(balance, allowed)

@@ -290,8 +290,9 @@ def agreement(modelled, measured):
     return max(abs(model - transistor) for model, transistor in zip(modelled, measured))
 
 
-def transistor_pce(folder, prf_dbm, rload, iload):
-    """The rf testbench's PCE search at one point, in its own folder."""
+def transistor_pce(folder, prf_dbm, rload, iload, start=None):
+    """The rf testbench's PCE search at one point, in its own folder, from a first precharge in volts
+    (by default the rf testbench's own guess)."""
     folder = Path(folder) / f"rf_{prf_dbm:+g}dbm"
     folder.mkdir(parents=True, exist_ok=True)
     # Give the point to the decks as the corner header's parameters, as signoff does for a row's conditions
@@ -301,7 +302,8 @@ def transistor_pce(folder, prf_dbm, rload, iload):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(header), SIGNOFF_PRF_DBM=f"{prf_dbm:g}",
                        SIGNOFF_RLOAD=f"{rload:g}", SIGNOFF_ILOAD=f"{iload:g}")
     with open(folder / "rf.log", "w") as log:
-        done = subprocess.run([sys.executable, str(harvest.ROOT / "benches" / "rf.py")], env=environment,
+        command = [sys.executable, str(harvest.ROOT / "benches" / "rf.py"), *([f"--start={start:.6f}"] if start else [])]
+        done = subprocess.run(command, env=environment,
                               stdout=subprocess.PIPE, stderr=log, text=True, cwd=harvest.ROOT)
     figures = dict(re.findall(r"^(\w+) = (\S+)$", done.stdout, re.M))
     if done.returncode or "pce_pct" not in figures:
@@ -319,9 +321,9 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     header, _ = harvest.bench_header()
     netlist_text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    # Run the two searches and the block simulations on one pool
+    # Run the block simulations, then the two searches from the model's balance, which saves the
+    # searches a trial or two, on one pool
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, options.pool)) as pool:
-        searches = [] if options.no_transistors else [pool.submit(transistor_pce, folder, *point) for point in POINTS_COMPARED]
         if options.parameters:
             parameters = harvester.load(options.parameters)
         else:
@@ -333,6 +335,8 @@ def main():
         print(f"model: threshold {parameters['stage']['threshold_v']:.4f} V, division "
               f"{parameters['stage']['division']:.4f}, plate {parameters['stage']['plate_ohms']:.3f} ohm", file=sys.stderr)
         modelled = [model.point(*point) for point in POINTS_COMPARED]
+        searches = [] if options.no_transistors else [pool.submit(transistor_pce, folder, *point, start=found["vout_v"])
+                                                      for point, found in zip(POINTS_COMPARED, modelled)]
         measured = [search.result() for search in searches]
 
     # Figures

@@ -73,7 +73,7 @@ def main():
             guess = first
         else:
             readings = [(trial["volts"], trial["surplus"], trial["supplied"]) for trial in trials]
-            guess = harvest.next_precharge(readings, demand, LOW_VOLTS, HIGH_VOLTS)
+            guess = harvest.next_precharge(readings, demand, LOW_VOLTS, HIGH_VOLTS, meet=store.meet)
             if guess is None:
                 tried = ", ".join(f"{trial['volts']:.4f} V ({trial['surplus']:+.3g} A)" for trial in trials)
                 print(f"no balance between {LOW_VOLTS} and {HIGH_VOLTS} V: the store takes {tried}, "

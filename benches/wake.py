@@ -13,6 +13,10 @@ import harvest
 
 REST_VOLTS = 1.2
 SAG_VOLTS = [0.1, 0.5, 0.9]
+# The wake from empty runs 10 us. A run of 6 us would cover the settling into the band (the cycle means
+# last left it at 2.08 us) and PG's rise (3.22 us, ss_cold), but at tt the OTA's boost node SW went
+# 0.0999 V above VOUT at 7.12 us, while VOUT still crept up from 1.1966 V at 6 us to 1.2035 V at 10 us,
+# and a 6 us run missed that excursion.
 WAKE_SECONDS, RETURN_SECONDS, RETURN_DELAY = 10e-6, 3.2e-6, 50e-9
 LOW, HIGH = 1.14, 1.26
 AVERAGED = 100

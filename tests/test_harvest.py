@@ -442,34 +442,6 @@ def test_point_average_refuses_garbled_input():
         harvest.point_average(time, np.ones(11), 0.31, 0.39)
 
 
-def test_sweep_points_known_answer_in_both_directions():
-    assert harvest.sweep_points([1.0, 1.1, 1.2]) == pytest.approx((1.0, 1.2, 0.1))
-    assert harvest.sweep_points([1.2, 1.1, 1.0]) == pytest.approx((1.2, 1.0, -0.1))
-
-
-@pytest.mark.parametrize("volts", [[1.0], [], [1.0, 1.0], [1.0, 1.1, 1.3], [1.0, 1.2, 1.1], [1.0, math.nan]])
-def test_sweep_points_refuse_garbled_lists(volts):
-    with pytest.raises(harvest.BenchError):
-        harvest.sweep_points(volts)
-
-
-RESISTOR_DECK = "* held resistor\nVHOLD VOUT 0 1\nR1 VOUT 0 2k\n"
-
-
-@pytest.mark.parametrize("volts", [list(np.linspace(1.265, 1.21995, 182)), [0.5, 1.0, 1.5, 2.0]])
-def test_held_sweep_reads_every_point_of_a_resistor(tmp_path, volts):
-    """A 2 kohm resistor on the held store: the source takes -V / 2 kohm at every point, the last
-    one too, in a falling sweep whose count ngspice's rounding would cut short"""
-    found = harvest.held_sweep(RESISTOR_DECK, tmp_path, "sweep", volts, ["i(vhold)"])
-    assert len(found["i(vhold)"]) == len(volts)
-    assert found["i(vhold)"] == pytest.approx([-volt / 2000 for volt in volts], rel=1e-6)
-
-
-def test_held_sweep_without_a_vector_fails(tmp_path):
-    with pytest.raises(harvest.BenchError):
-        harvest.held_sweep(RESISTOR_DECK, tmp_path, "sweep", [1.0, 1.1], ["v(nowhere)"])
-
-
 def test_zoom_stops_at_its_resolution():
     calls = []
 
@@ -480,3 +452,34 @@ def test_zoom_stops_at_its_resolution():
     # 2 mV narrows to 100 uV, 5 uV and 0.25 uV, within 1 uV after three rounds
     found = harvest.zoom(surplus, 0.989, 0.991, points=21, rounds=7, resolution=1e-6)
     assert calls == [21] * 3 and found == pytest.approx(0.99, abs=1e-6)
+
+
+RESISTOR_DECK = "* held resistor\nVHOLD VOUT 0 1\nR1 VOUT 0 33k\n"
+
+
+def test_bisection_meets_a_flat_line_on_a_resistor(tmp_path):
+    found = harvest.meet_by_bisection(RESISTOR_DECK, tmp_path, "meet", [(1.2, 30e-6)], 0.05, 2.0)
+    assert found == pytest.approx(0.99, abs=2e-9)
+
+
+def test_bisection_meets_a_sloped_line_given_in_either_order(tmp_path):
+    # 50 uA less 20 uA per volt meets V / 33 kohm at 50 uA / (1/33k + 20 uS)
+    expected = 50e-6 / (1 / 33e3 + 20e-6)
+    for ends in ([(0.5, 40e-6), (1.5, 20e-6)], [(1.5, 20e-6), (0.5, 40e-6)]):
+        assert harvest.meet_by_bisection(RESISTOR_DECK, tmp_path, "meet", ends, 0.05, 2.0) == pytest.approx(expected, abs=2e-9)
+
+
+@pytest.mark.parametrize("amps", [100e-6, 1e-6])
+def test_bisection_without_a_meeting_is_none(tmp_path, amps):
+    assert harvest.meet_by_bisection(RESISTOR_DECK, tmp_path, "meet", [(1.0, amps)], 0.5, 1.0) is None
+
+
+@pytest.mark.parametrize("ends, low, high", [([], 0.5, 1.0), ([(0.5, 1e-6)] * 3, 0.5, 1.0), ([(0.5, 1e-6)], 1.0, 0.5)])
+def test_bisection_refuses_garbled_requests(ends, low, high):
+    with pytest.raises(harvest.BenchError):
+        harvest.bisection_script(ends, low, high)
+
+
+def test_bisection_log_without_its_interval_fails():
+    with pytest.raises(harvest.BenchError):
+        harvest.read_bisection("surplus_low = 1e-6\nsurplus_high = -1e-6\nlo = 0.99\n")

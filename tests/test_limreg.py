@@ -64,10 +64,3 @@ def test_balance_refuses_a_fall_above_the_balance_and_a_second_crossing():
         limreg.balance(volts, [20e-6, 30e-6, 60e-6, 50e-6], 40e-6)
     with pytest.raises(harvest.BenchError, match="more than once"):
         limreg.balance(volts, [20e-6, 45e-6, 30e-6, 60e-6], 40e-6)
-
-
-def test_falling_steps_from_top_to_bottom():
-    volts = limreg.falling(1.265, 1.2, 0.0025)
-    assert len(volts) == 27 and volts[0] == 1.265 and volts[-1] == pytest.approx(1.2)
-    assert np.all(np.diff(volts) < 0) and np.max(-np.diff(volts)) <= 0.0025 + 1e-12
-    assert len(limreg.falling(1.2301, 1.23, 2.5e-5)) == 5

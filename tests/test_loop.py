@@ -38,6 +38,27 @@ def test_norton_refuses_garbled_trials(trials, message):
         loop.norton(trials)
 
 
+def test_norton_resolved_within_the_trials_settling_is_unchanged():
+    # 10 uA behind 100 kohm falls 0.3 uA over 30 mV, above twice a 0.1 uA resolution
+    trials = [(volts, 10e-6 - volts / 100e3) for volts in (1.19, 1.22)]
+    assert loop.norton(trials, 0.1e-6) == pytest.approx((10e-6, 100e3))
+
+
+@pytest.mark.parametrize("fall", [40e-9, -40e-9])
+def test_norton_below_the_trials_settling_takes_the_largest_hidden_conductance(fall):
+    # 170 uA falling by 40 nA (or rising by it) over 70 mV, with 0.3 uA of settling: 0.6 uA over 70 mV
+    trials = [(1.15, 170e-6 + fall / 2), (1.22, 170e-6 - fall / 2)]
+    for ordered in (trials, trials[::-1]):
+        source, ohms = loop.norton(ordered, 0.3e-6)
+        assert ohms == pytest.approx(0.07 / 0.6e-6)
+        assert source - 1.185 / ohms == pytest.approx(170e-6)
+
+
+def test_norton_refuses_a_negative_resolution():
+    with pytest.raises(harvest.BenchError):
+        loop.norton([(1.15, 1e-6), (1.22, 0.5e-6)], -1e-9)
+
+
 def test_ringing_of_a_damped_step():
     print("ringing: zeta 0.3 and 0.6, one excursion of -2 mV")
     time = np.linspace(0, 1e-6, 2001)
