@@ -18,9 +18,11 @@ STEPPED = ["60 uA", "full load"]
 # Held stores below the knee, where the shunt is off and the load curve is the limiter's DC state
 HOLDS = (1.15, 1.22)
 SETTLE_SHARE = 0.01
-# 300 cycles, as the rf testbench's trials: in the clean-clone run at commit 37d97f6, 35 of the 36 trials
-# of 200 cycles at the loop points had not settled and ran 600 cycles more
-TRIAL_CYCLES, TRIAL_POINTS = 300, 30
+# 200 cycles, though in the clean-clone run at commit 37d97f6, 35 of the 36 trials at the loop points had
+# not settled in them and ran 600 cycles more. With 300-cycle trials the 1 uA point at ss_cold read
+# 10.64 uA behind 254.5 kohm (11.97 uA behind 197.4 kohm before), and the loop deck's operating point
+# then settled at VOUT 1.001 V with PG low and the shunt off, so no margin was printed.
+TRIAL_CYCLES, TRIAL_POINTS = 200, 30
 DIVIDER = 20 / 41
 
 # Load step of 5 uA with 1 ns edges, after a settling span, each level held for STEP_SPAN

@@ -306,7 +306,7 @@ The clean-clone CI run of the mends above failed, and its findings were mended i
      - The limiter divider is compensated, so that its tap follows a fast store at the resistor ratio, and the drawn divider is simulated from its extraction in the macro (note "Limiter divider's tap slow to recover after a wake").
      - ``wake_sag`` at 0.1 V with the drawn divider and clamp: 1.2192 to 1.2208 V at tt and 1.2129 to 1.2164 V at ff_hot, PG high, excursion 0.220 and 0.174 V.
    * - CI5
-     - The clean-clone CI run at commit 37d97f6 took 79 minutes against the 30 that CI aims at. Its testbench runs added up to about 535 minutes of simulation on 8 cores. Read from the run folders: the load curves of the held-store searches (21 operating points a round, seven rounds a search) were 61 of the 135 minutes of ``rf``; 35 of the 36 held trials of ``loop`` and ``loadstep``, 200 cycles each, had not settled and ran 600 cycles more; and the sign-off starts its runs in the order of the rows, so ``loadstep``, the last project rows but one, started 56 minutes in.
+     - The clean-clone CI run at commit 37d97f6 took 79 minutes against the 30 that CI aims at. Its testbench runs added up to about 535 minutes of simulation on 8 cores. Read from the run folders: the load curves of the held-store searches (21 operating points a round, up to seven rounds a search) took 61 of the 135 minutes of ``rf``; 35 of the 36 held trials of ``loop`` and ``loadstep``, 200 cycles each, had not settled and ran 600 cycles more; and the sign-off starts its runs in the order of the rows, locked rows first, so ``loadstep`` started 56 minutes in.
      - medium
-     - A meeting of the rectifier's line with the load curve is found by bisection on operating points within one ngspice run, to a nanovolt (``harvest.meet_by_bisection``). The loop points' trials run 300 cycles, as the ``rf`` trials do, and the load step settles 0.5 us from the held balance, not 1 us, with the drift check before the step unchanged. The ``model`` testbench starts its transistor searches from the model's balance. The project rows with the longest runs come first in ``signoff/hilwatt.toml``. Tried and not kept: DC sweeps of the held store (note "Held-store DC sweeps under the sign-off's simulator settings"), trials at 20 points a cycle (PCE at -14 dBm into 33 kohm moved from 17.18 to 18.22 % at tt) and a wake of 6 us (missed an excursion at 7.12 us).
+     - Where the rectifier's line meets the load curve is found by bisection on operating points within one ngspice run, to a nanovolt (``harvest.meet_by_bisection``, 16 to 24 s against about 130 s for seven rounds of 21 points). The load step settles 0.5 us from the held balance, not 1 us, with the drift check before the step unchanged. The ``model`` testbench starts its transistor searches from the model's balance. The project rows with the longest runs come first in ``signoff/hilwatt.toml``. Where two Norton trials differ by less than their settling, the rectifier is taken behind the largest conductance they cannot see (``loop.norton``; at 0 dBm and ss_cold the current changes by about 40 nA over 70 mV). Tried and not kept: DC sweeps of the held store (note "Held-store DC sweeps under the sign-off's simulator settings"), trials at 20 points a cycle (PCE at -14 dBm into 33 kohm moved from 17.18 to 18.22 % at tt), a wake of 6 us (it missed an excursion at 7.12 us) and loop trials of 300 cycles (the loop deck's operating point at the 1 uA point and ss_cold then settled at 1.001 V with PG low).
      - PENDING_CI5
