@@ -214,7 +214,7 @@ The fourth review read the landed limiter, its testbenches and the drawn stage. 
      - A weak wake at ss_cold overshoots to 1.320 V and stays 5.55 us above the band.
      - medium
      - The comparator is faster (tail of 4 IB, lvt inverter), its stop level is clear of VDD at ss_cold (lvt follower and replica), and the boost is 100 times IB. Not removed: the row stays on the pending list.
-     - Five attempts on the stand-in catch are recorded in the note "Limiter boost comparator without hysteresis". On the macro, ``make review-e7`` (-14 dBm, 3 uA, from 1.15 V, drawn OTA and divider, schematic clamp) peaks at 1.2969, 1.2715 and 1.2829 V and stays 1.22, 1.62 and 0.80 us above 1.26 V (tt, ss_cold, ff_hot). ``make weak-wake`` is recorded in the table below.
+     - Five attempts on the stand-in catch are recorded in the note "Limiter boost comparator without hysteresis". On the macro, ``make review-e7`` (-14 dBm, 3 uA, from 1.15 V, drawn OTA and divider, schematic clamp) peaks at 1.2969, 1.2715 and 1.2829 V and stays 1.22, 1.62 and 0.80 us above 1.26 V (tt, ss_cold, ff_hot). ``make weak-wake`` is recorded in the table below. Run again with the divider's tap plates and the drawn clamp (the limiter's three cells drawn and extracted), ``make review-e7`` peaks at 1.3107, 1.2850 and 1.2953 V and stays 1.59, 2.58 and 1.15 us above 1.26 V, settling into the band for good at 3.12, 7.62 and 2.61 us, and ends at 1.2273, 1.2277 and 1.2262 V at 30 us (tt, ss_cold, ff_hot): higher at every corner than before.
    * - D1
      - The stage's deep n-well has no substrate guard ring, its PMOS fingers are interleaved A B A B, and its NMOS pair lies 8.2 um apart.
      - medium
