@@ -62,7 +62,7 @@ Figures from `signoff run signoff/hilwatt.toml in the clean-clone CI run at comm
 
 The sign-off's table leaves `boost_settled` blank, because one of its 60 runs gave no figure; the logs of the other 59 in the same run give 0 uA of boost left on at all 30 samples at ss_cold and 0 to 0.00009 uA at 29 samples at ff_hot.
 
-Two items stand on `signoff/pending`. The limiter's first overshoot when a weak field lifts the store through the balance (E7, from the third review) is not removed: on the macro with RF, with the drawn OTA, divider and clamp, it peaks at 1.3107, 1.2850 and 1.2953 V and leaves the band for 1.59, 2.58 and 1.15 us (tt, ss_cold, ff_hot; `make review-e7`), higher than before the divider's tap plates. No row is missed by it. The row `boost_settled` has no figure for mismatch sample 30 at ff_hot: near its balance the macro with a held store has a second DC solution with the shunt off, which differs from the regulating one only inside the limiter OTA, and the other 59 samples meet the row. The fourth review's findings and their mends are in the design review.
+Two items stand on `signoff/pending`. The limiter's first overshoot when a weak field lifts the store through the balance (E7, from the third review) is not removed: on the macro with RF, with the drawn OTA, divider and clamp, it peaks at 1.3107, 1.2850 and 1.2953 V and leaves the band for 1.59, 2.58 and 1.15 us (tt, ss_cold, ff_hot; `make review-e7`), higher than before the divider's tap plates. No row is missed by it. The row `boost_settled` has no figure for mismatch sample 30 at ff_hot: near its balance the macro with a held store has a second DC solution with the shunt off, which differs from the regulating one only inside the limiter OTA; a free store at that sample stayed on the regulating state for the 3 us it was run, and the other 59 samples meet the row. The fourth review's findings and their mends are in the design review.
 
 The drawn blocks' own rows are in the document "Layout", from `signoff run` on each block's configuration, extracted: the stage's reverse current at 85 C (70.46 nA at ff_hot, at most 100 nA), the shunt's full-load current (0.75018 mA at ss_cold, at least 0.75 mA), the limiter OTA's gain at the knee (59.6 at ss_cold, at least 40), the limiter divider's ratio (0.48789 at every corner, 20/41 within 0.2 %) and its tap after a fast step of VDD (5.38 % of the step at ff_hot 0.1 us after the edge, at most 10 %) and the limiter clamp's gate pull-down (1051 uA at ff_hot, at least 12 uA).
 
