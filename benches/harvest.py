@@ -312,6 +312,12 @@ SCALED_RANGE = 1.5
 SETTLE_SHARE = 1e-3
 
 
+def settling(allowed, current):
+    """Largest change between a trial's last two windows that counts as settled: allowed amperes and a
+    thousandth of the current."""
+    return allowed + SETTLE_SHARE * abs(current)
+
+
 class HeldStore:
     """Trials of the macro with its store held at a voltage by VHOLD, and the current that the load,
     limiter, monitor and bias draw there with RF off."""
@@ -325,6 +331,14 @@ class HeldStore:
         self.period = 1 / carrier
         self.trials, self.runs = [], 0
 
+    def load_deck(self, title, hold, steered):
+        """The macro with RF off and its store held, the bias steered to its running state at a store of
+        steered volts, for operating points; counts the run."""
+        self.runs += 1
+        netlist, _ = macro_deck(title, self.header, {}, [".save i(vhold)"], TRIAL_CYCLES * self.period, rf_on=0,
+                                hold=hold, carrier=self.carrier)
+        return netlist + f"\n.nodeset v(xdut.ok)={steered:.6f}"
+
     def demand(self, volts):
         """Current the held store supplies with RF off at each voltage, from an operating point each,
         with the bias steered to its running state.
@@ -332,10 +346,7 @@ class HeldStore:
         Operating points in turn, not a DC sweep: under the sign-off's simulator settings
         (ngbehavior=hsa) nearly every point of a sweep of the load curve started gmin stepping
         afresh, and 21 points took 34 s against 19 s as operating points (ss_cold, -14 dBm)."""
-        self.runs += 1
-        netlist, _ = macro_deck("load curve", self.header, {}, [".save i(vhold)"], TRIAL_CYCLES * self.period, rf_on=0,
-                                hold=volts[0], carrier=self.carrier)
-        netlist += f"\n.nodeset v(xdut.ok)={max(volts):.6f}"
+        netlist = self.load_deck("load curve", volts[0], max(volts))
         steps = " ".join(f"{volt:.12g}" for volt in volts)
         analysis = f"foreach level {steps}\nalter vhold dc = $level\nop\nprint i(vhold)\nend"
         _, log = run_spice(netlist, self.folder, f"{self.prefix}load{self.runs}", analysis, self.fixes, write=False)
@@ -348,10 +359,7 @@ class HeldStore:
         """Store voltage between low and high at which the rectifier's line through one or two (volts, amps)
         ends meets the load curve, within a nanovolt, or None where it does not, by bisection on
         operating points in one ngspice run."""
-        self.runs += 1
-        netlist, _ = macro_deck("load curve meeting", self.header, {}, [".save i(vhold)"], TRIAL_CYCLES * self.period,
-                                rf_on=0, hold=low, carrier=self.carrier)
-        netlist += f"\n.nodeset v(xdut.ok)={high:.6f}"
+        netlist = self.load_deck("load curve meeting", low, high)
         return meet_by_bisection(netlist, self.folder, f"{self.prefix}meet{self.runs}", ends, low, high, self.fixes)
 
     def start_levels(self, precharge):
@@ -396,7 +404,7 @@ class HeldStore:
             print(f"{self.prefix}trial {number}.{segment}: store held at {precharge:.9f} V takes {current:+.4g} A "
                   f"(the cycles before {earlier:+.4g} A)", file=sys.stderr, flush=True)
             levels = self.window_means(waves, stop)
-            if abs(current - earlier) <= allowed + SETTLE_SHARE * abs(current):
+            if abs(current - earlier) <= settling(allowed, current):
                 break
         else:
             return None
@@ -471,15 +479,12 @@ def crossing(volts, surplus):
     return None
 
 
-def zoom(surplus_at, low, high, points=21, rounds=7, resolution=1e-9):
-    """Store voltage where a falling surplus crosses zero, by sampling ever narrower intervals, until
-    the rounds are done or the interval is within the resolution in volts.
+def zoom(surplus_at, low, high, points=21, rounds=7):
+    """Store voltage where a falling surplus crosses zero, by sampling ever narrower intervals.
 
     surplus_at takes a list of voltages and returns the surplus at each. Returns None where the
     first interval holds no crossing."""
     for _ in range(rounds):
-        if high - low <= resolution:
-            break
         volts = [low + (high - low) * index / (points - 1) for index in range(points)]
         found = crossing(volts, surplus_at(volts))
         if found is None:

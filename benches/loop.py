@@ -191,8 +191,7 @@ def main():
         for volts in HOLDS:
             if store.measure(volts, allowed) is None:
                 raise harvest.BenchError(f"point {label}: the trial at {volts} V has not settled")
-        # Each trial settles within allowed and a thousandth of its own current
-        resolution = allowed + harvest.SETTLE_SHARE * max(abs(trial["surplus"]) for trial in store.trials)
+        resolution = max(harvest.settling(allowed, trial["surplus"]) for trial in store.trials)
         source, ohms = norton([(trial["volts"], trial["supplied"]) for trial in store.trials], resolution)
 
         # Loop gain on that output

@@ -302,7 +302,7 @@ def transistor_pce(folder, prf_dbm, rload, iload, start=None):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(header), SIGNOFF_PRF_DBM=f"{prf_dbm:g}",
                        SIGNOFF_RLOAD=f"{rload:g}", SIGNOFF_ILOAD=f"{iload:g}")
     with open(folder / "rf.log", "w") as log:
-        command = [sys.executable, str(harvest.ROOT / "benches" / "rf.py"), *([f"--start={start:.6f}"] if start else [])]
+        command = [sys.executable, str(harvest.ROOT / "benches" / "rf.py"), *([f"--start={start:.6f}"] if start is not None else [])]
         done = subprocess.run(command, env=environment,
                               stdout=subprocess.PIPE, stderr=log, text=True, cwd=harvest.ROOT)
     figures = dict(re.findall(r"^(\w+) = (\S+)$", done.stdout, re.M))

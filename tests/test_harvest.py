@@ -442,18 +442,6 @@ def test_point_average_refuses_garbled_input():
         harvest.point_average(time, np.ones(11), 0.31, 0.39)
 
 
-def test_zoom_stops_at_its_resolution():
-    calls = []
-
-    def surplus(volts):
-        calls.append(len(volts))
-        return resistor_surplus(30e-6)(volts)
-
-    # 2 mV narrows to 100 uV, 5 uV and 0.25 uV, within 1 uV after three rounds
-    found = harvest.zoom(surplus, 0.989, 0.991, points=21, rounds=7, resolution=1e-6)
-    assert calls == [21] * 3 and found == pytest.approx(0.99, abs=1e-6)
-
-
 RESISTOR_DECK = "* held resistor\nVHOLD VOUT 0 1\nR1 VOUT 0 33k\n"
 
 

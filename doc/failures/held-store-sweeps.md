@@ -6,4 +6,4 @@ A DC sweep of VHOLD was tried in their place. Run by hand without the simulator'
 
 What the sweeps showed of sample 30 at ff_hot, under the sign-off's settings: falling in 25 uV steps, the limiter draws 1250 uA at 1.23442 V, 618 uA at 1.23365 V and 25.6 uA at 1.23362 V, but at 1.23417 and 1.23387 V the solution is 27.5 and 26.3 uA. The low solution at 1.234172 V and the high one 25 uV above it differ only inside the OTA: XR 0.971 against 0.464 V, G 0.407 against 0.760 V, D1 0.489 against 0.775 V and TAIL 0.773 against 0.936 V; the boost's Z is 0.083 V in both. In the low state the shunt's replica XMR is off, so XMPA adds nothing to the tail. A transient from that state with the store held at 1.234172 V stays there for 5 us, and with G started 10 mV above or below it, G stays within 0.5 mV of where it started. So the second state is a solution of the circuit with very slow dynamics at a held store, not only an artefact of the operating points. The `rf` search at that sample, at 0 dBm and 20 uA, found no balance either: its load curve, from operating points, put the balance at 1.233639 V, where the held trial with RF drew 481 uA more than the rectifier gives, so the next guess repeated the trial. A free store released from that trial's state regulated on the high state for 3 us (G 0.604 V, the boost's Z at 0.083 V, cycle means of VOUT 1.23825 to 1.23873 V over the last 1.5 us), so that run did not reach the low state; whether the replica's feedback into the tail gives the OTA a hysteresis that a free store can reach is not ruled out by one run, and `boost_settled` stays open for that sample.
 
-The zoom that finds a balance on a load curve now stops once its interval is within 1 nV (`harvest.zoom`, tested), which saves a round or two of operating points where a trial's bracket is already narrow.
+Where the rectifier's line meets the load curve is now found by bisection on operating points in one ngspice run, to a nanovolt (`harvest.meet_by_bisection`, tested on a resistor): 16 to 24 s under the sign-off's settings, against about 130 s for seven rounds of 21 operating points.
