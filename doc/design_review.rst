@@ -309,4 +309,4 @@ The clean-clone CI run of the mends above failed, and its findings were mended i
      - The clean-clone CI run at commit 37d97f6 took 79 minutes against the 30 that CI aims at. Its testbench runs added up to about 535 minutes of simulation on 8 cores. Read from the run folders: the load curves of the held-store searches (21 operating points a round, up to seven rounds a search) took 61 of the 135 minutes of ``rf``; 35 of the 36 held trials of ``loop`` and ``loadstep``, 200 cycles each, had not settled and ran 600 cycles more; and the sign-off starts its runs in the order of the rows, locked rows first, so ``loadstep`` started 56 minutes in.
      - medium
      - Where the rectifier's line meets the load curve is found by bisection on operating points within one ngspice run, to a nanovolt (``harvest.meet_by_bisection``, 16 to 24 s against about 130 s for seven rounds of 21 points). The load step settles 0.5 us from the held balance, not 1 us, with the drift check before the step unchanged. The ``model`` testbench starts its transistor searches from the model's balance. The project rows with the longest runs come first in ``signoff/hilwatt.toml``. Where two Norton trials differ by less than their settling, the rectifier is taken behind the largest conductance they cannot see (``loop.norton``; at 0 dBm and ss_cold the current changes by about 40 nA over 70 mV). Tried and not kept: DC sweeps of the held store (note "Held-store DC sweeps under the sign-off's simulator settings"), trials at 20 points a cycle (PCE at -14 dBm into 33 kohm moved from 17.18 to 18.22 % at tt), a wake of 6 us (it missed an excursion at 7.12 us) and loop trials of 300 cycles (the loop deck's operating point at the 1 uA point and ss_cold then settled at 1.001 V with PG low).
-     - Clean-clone ``.ci/run`` at commit 94b1e6d (empty HOME, 8 cores, three other simulations sharing the machine for its first 50 minutes): 64 minutes in all, ``signoff run signoff/hilwatt.toml`` 3732 s, about 479 minutes of simulation against 535: ``rf`` 81 minutes against 135, ``loadstep`` 77 against 98, ``model`` 51 against 57, ``limreg`` 56 against 63; ``wake`` 75 and ``loop`` 57 took longer under the extra load. Every locked row met at every corner, with the figures of the run before (``loop_stability`` 67.25, 71.87 and 62.72 deg; ``pce`` 42.7164 % at tt) except ``model_agreement``, 1.096, 0.668 and 1.274 pp against 1.029, 0.615 and 1.264 pp (tt, ss_cold, ff_hot), since the transistor searches start from the model's balance and end elsewhere within their tolerance; ``loadstep_agreement`` 1.79, 0 and 2.02 pp. Still twice the 30-minute aim.
+     - Clean-clone ``.ci/run`` at commit 94b1e6d (empty HOME, 8 cores, three other simulations sharing the machine for its first 50 minutes): 64 minutes in all, ``signoff run signoff/hilwatt.toml`` 3732 s, about 479 minutes of simulation against 535: ``rf`` 81 minutes against 135, ``loadstep`` 77 against 98, ``model`` 51 against 57, ``limreg`` 56 against 63; ``wake`` 75 and ``loop`` 57 took longer under the extra load. Every locked row met at every corner, with the figures of the run before (``loop_stability`` 67.25, 71.87 and 62.72 deg; ``pce`` 42.7164 % at tt) except ``model_agreement``, 1.096, 0.668 and 1.274 pp against 1.029, 0.615 and 1.264 pp (tt, ss_cold, ff_hot), since the transistor searches start from the model's balance and end elsewhere within their tolerance; ``loadstep_agreement`` 1.79, 0 and 2.02 pp. A second clean-clone run at commit 7e31218 on an unshared machine: 46 minutes (2777 s), SIGNOFF OPEN on ``boost_settled`` alone. Still half as long again as the 30-minute aim.

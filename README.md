@@ -121,7 +121,7 @@ make rf
 make test
 ```
 
-`make signoff` runs the whole sign-off, and `.ci/run` does what CI does: it checks for the Debian packages it needs and installs only the missing ones, makes `build/venv`, draws the layouts with `make layout`, runs `make test`, runs `signoff run` on every drawn block's configuration and then on `signoff/hilwatt.toml`, and prints `signoff/pending`. The sign-off runs eight testbenches at a time on 8 cores, and every Python testbench runs one simulation at a time (`pool` in the configuration), so no more than eight simulations share the machine. The whole run is far longer than the 30 minutes that CI aims at. In the clean-clone run of `.ci/run` at commit 94b1e6d (empty HOME, 8 cores, with three other simulations sharing the machine for its first 50 minutes) the whole run took 64 minutes: the drawn blocks' configurations 65 s together, and `signoff run signoff/hilwatt.toml` 3732 s, ending SIGNOFF OPEN with every row met but `boost_settled`, which is open for one mismatch sample. Its testbench runs added up to about 479 minutes of simulation: `rf` 81 minutes over its 15 runs, `loadstep` 77 over 6, `wake` 75 over 3 (up to 27 minutes a corner, the longest single run), `wake_sag` 70 over 12, `loop` 57 over 3, `limreg` 56 over 60 and `model` 51 over 3. The clean-clone run before, at commit 37d97f6, took 79 minutes with about 535 minutes of simulation; since then the held-store searches meet the load curve by bisection in one ngspice run, the load step settles in half the time and the model's searches start from the model's balance (design review, case CI5). Reaching 30 minutes would take about half of the simulation that is left, and no cut that keeps every figure was found: trials at 20 points a cycle moved the PCE at -14 dBm by a point, a shorter wake missed an excursion, and longer loop trials left the loop deck at a false operating point. The checks of the design review are `make review-r1`, `make review-r6`, `make review-r8`, `make review-e2`, `make review-e3` and `make review-e7`, recorded in the Design review. `make crossings` runs the blocks' short testbenches at the crossings of the specification's ranges, recorded in "Crossings", `make weak-margin` runs the weak rows below their input power, `make resonance` reads the chip's input impedance and the match's resonance at every corner, `make weak-wake` records a wake from an empty store at -14 dBm with 3 uA (over an hour), `make bias-tempco` applies the bias resistor's temperature coefficient by hand (recorded in "Bias resistor temperature coefficient"), `make match` tunes the match again on the extracted stage, `make model-curves` runs the `model` testbench at every corner and writes the datasheet's model curves, loss budget and agreement table, and `make wake-plot` writes the datasheet's wake plots.
+`make signoff` runs the whole sign-off, and `.ci/run` does what CI does: it checks for the Debian packages it needs and installs only the missing ones, makes `build/venv`, draws the layouts with `make layout`, runs `make test`, runs `signoff run` on every drawn block's configuration and then on `signoff/hilwatt.toml`, and prints `signoff/pending`. The sign-off runs eight testbenches at a time on 8 cores, and every Python testbench runs one simulation at a time (`pool` in the configuration), so no more than eight simulations share the machine. The whole run is far longer than the 30 minutes that CI aims at. In the clean-clone run of `.ci/run` at commit 94b1e6d (empty HOME, 8 cores, with three other simulations sharing the machine for its first 50 minutes) the whole run took 64 minutes: the drawn blocks' configurations 65 s together, and `signoff run signoff/hilwatt.toml` 3732 s, ending SIGNOFF OPEN with every row met but `boost_settled`, which is open for one mismatch sample. Its testbench runs added up to about 479 minutes of simulation: `rf` 81 minutes over its 15 runs, `loadstep` 77 over 6, `wake` 75 over 3 (up to 27 minutes a corner, the longest single run), `wake_sag` 70 over 12, `loop` 57 over 3, `limreg` 56 over 60 and `model` 51 over 3. The clean-clone run before, at commit 37d97f6, took 79 minutes with about 535 minutes of simulation; since then the held-store searches meet the load curve by bisection in one ngspice run, the load step settles in half the time and the model's searches start from the model's balance (design review, case CI5). A second clean-clone run at commit 7e31218, on a machine that nothing else shared, took 46 minutes (2777 s, `signoff run signoff/hilwatt.toml` 2702 s) with the same verdict. Reaching 30 minutes would take about half of the simulation that is left, and no cut that keeps every figure was found: trials at 20 points a cycle moved the PCE at -14 dBm by a point, a shorter wake missed an excursion, and longer loop trials left the loop deck at a false operating point. The checks of the design review are `make review-r1`, `make review-r6`, `make review-r8`, `make review-e2`, `make review-e3` and `make review-e7`, recorded in the Design review. `make crossings` runs the blocks' short testbenches at the crossings of the specification's ranges, recorded in "Crossings", `make weak-margin` runs the weak rows below their input power, `make resonance` reads the chip's input impedance and the match's resonance at every corner, `make weak-wake` records a wake from an empty store at -14 dBm with 3 uA (over an hour), `make bias-tempco` applies the bias resistor's temperature coefficient by hand (recorded in "Bias resistor temperature coefficient"), `make match` tunes the match again on the extracted stage, `make model-curves` runs the `model` testbench at every corner and writes the datasheet's model curves, loss budget and agreement table, and `make wake-plot` writes the datasheet's wake plots.
 
 ## Layout of the repository
 
