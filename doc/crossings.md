@@ -24,4 +24,4 @@ The supply is the `vdd` of the testbenches that take it (`start`, and `iq`, whos
 | `limiter_full_load` | at most 1.247 V | 1.2315 V | 1.2310 V | 1.2353 V | 1.2282 V |
 | `pg_dropout` | at least 0.95 V | 1.0479 V | 1.0599 V | 1.0402 V | 1.0104 V |
 
-These figures are from the run of `make crossings` after the third review's mends (E1, E4, E6, E7), which took 4 minutes on two cores. Every block works at every crossing and every row is met. The run before those mends had missed `pg_dropout` at `ss_lowrc` (0.9386 V), where the power-good comparator was slowest. The quiescent current at `ff_hot_low` (1.776 uA) is the highest of any corner, and the `iq` row itself is stated at tt. The mismatch rows (`limiter_load_mismatch` on `limreg`) were not run here, and neither were the RF testbenches (`rf`, `wake`).
+These figures are from the run of `make crossings` after the third review's mends (E1, E4, E6, E7), which took 4 minutes on two cores. Every block works at every crossing and every row is met. The run before those mends had missed `pg_dropout` at `ss_lowrc` (0.9386 V), where the power-good comparator was slowest. The quiescent current at `ff_hot_low` (1.776 uA) was the highest of any corner in that run, on a limiter from before the OTA's boost hysteresis, the divider's tap plates and the clamp's sixteen-device trickle stack; the datasheet's "Quiescent current" gives the current circuit's, and the `iq` row itself is stated at tt. The mismatch rows (`limiter_load_mismatch` on `limreg`) were not run here, and neither were the RF testbenches (`rf`, `wake`).

@@ -18,13 +18,15 @@ Every figure below names where it comes from: the Python model, the schematic, o
 
 | Quantity | Range |
 | --- | --- |
-| Carrier | 902 to 928 MHz, 915 MHz nominal |
+| Carrier | 915 MHz, at which the rows are specified; for the 902 to 928 MHz band see below |
 | Available input power | -14 to 0 dBm from a balanced 73 ohm antenna |
 | Match | 2 x 48.71 nH with Q = 40 (7.0 ohm a leg) in series, 146.8 fF across the pins, tuned once at tt, -10 dBm and 33 kohm |
 | Store | 100 pF at VOUT |
 | Load | 33 kohm, or 3 to 20 uA |
 | Temperature | -40 to 85 C |
 | Process corners | tt at 27 C, ss at -40 C with high R and C (ss_cold), ff at 85 C with low R and C (ff_hot) |
+
+At 902 MHz the weak rows (`weak_vout`, `weak_pg`) fail at ss_cold: with 3 uA at -14 dBm the store stays below 1.16 V and PG stays low. The match is fixed, and at ss_cold the chip's input resonates near 935 MHz ("Antenna match tuning", section "Resonance across the corners"), so the lower band edge loses input power at the corner where the weak rows have the least margin. At the band edges the project's testbenches record only the PCE at tt (below), and no row is judged there.
 
 ## Electrical characteristics
 
@@ -187,13 +189,15 @@ The overshoot at ss_cold is an open finding of the design review (E7), listed in
 
 ## Quiescent current
 
-The limiter, the power-good monitor and the bias draw the current given by the row `iq` at VOUT = 1.0 V (tt, extracted shunt, other blocks schematic). The model's block simulation of the same blocks gives their current at every VOUT, and it is part of the model's parameters (`doc/model/`, from `make model-curves`):
+The limiter, the power-good monitor and the bias draw the current given by the row `iq` at VOUT = 1.0 V, the only point at which the specification states it (typical). The table gives the same testbench at each corner and VOUT, from `signoff sim signoff/hilwatt.toml iq --corner tt,ss_cold,ff_hot --at vdd=0.5,1.0,1.2` at commit a0c84e1 (extracted shunt, limiter OTA, divider and clamp, other blocks schematic):
 
 | VOUT | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- |
-| 0.5 V | 0.46 uA | 0.10 uA | 0.94 uA |
-| 1.0 V | 1.14 uA | 0.67 uA | 1.78 uA |
-| 1.2 V | 1.30 uA | 0.84 uA | 1.95 uA |
+| 0.5 V | 0.4671 uA | no figure, bias flag low | no figure, bias flag low |
+| 1.0 V | 1.399 uA | 0.6927 uA | 2.210 uA |
+| 1.2 V | 1.592 uA | 0.9867 uA | 2.412 uA |
+
+The testbench gives a figure only while the bias flag OK is above 0.9 VOUT. At 0.5 V it read 75 nV at ss_cold and 0.441 V at ff_hot, with the store drawing 0.1034 and 1.005 uA. The ss_cold and ff_hot figures leave out the bias resistor's temperature coefficient, which ngspice drops; with it applied, the hot corner draws more (see "Bias resistor temperature coefficient").
 
 No noise figure is given.
 
