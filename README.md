@@ -74,7 +74,7 @@ The weak rows hold down to these input powers with 3 uA, on the extracted stage 
 | ss_cold | -14 dBm (1.2278 V) | -15 dBm, 0.785 V, PG low (0.783 V after the mends) | -16 and -17 dBm, no balance |
 | ff_hot | -17 dBm (1.1692 V) | | |
 
-At ss_cold the weak rows have under one decibel of margin. The match's resonance moves from 892 MHz (ff_hot) to 935 MHz (ss_cold) as the chip's input capacitance changes, which costs at most 0.15 dB of input power at 915 MHz (`make resonance`, recorded in "Antenna match tuning"). The rows are specified at 915 MHz; the datasheet's "Operating conditions" names the band edge at which the weak rows fail.
+At ss_cold the weak rows have under one decibel of margin. The match's resonance moves from 892 MHz (ff_hot) to 935 MHz (ss_cold) as the chip's input capacitance changes, which costs at most 0.15 dB of input power at 915 MHz (`make resonance`, recorded in "Antenna match tuning"). The datasheet's "Operating conditions" gives the carrier at which the rows are specified and the band edge at which the weak rows fail.
 
 ## Sign-off
 
